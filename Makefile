@@ -1,0 +1,38 @@
+# Areto build and test
+override PDK := ihp-sg13g2
+export PDK
+export PDK_ROOT ?= /opt/pdk
+
+XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
+CELLS    := $(basename $(notdir $(wildcard cells/*.sch)))
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
+
+.PHONY: all netlist rtl test clean
+.DELETE_ON_ERROR:
+
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+# eight-input conversion at typical, printed as a table
+all: netlist rtl
+	signoff sim signoff/areto.toml codes --corner tt
+	@sed -n '/^vin (V)/,/^code_error_lsb/p' build/signoff/areto.sim.codes/spec/codes/tt/command.log
+
+test: netlist rtl
+	tclsh tests/test_conversion.tcl
+	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
+
+netlist: $(NETLISTS)
+
+# xschem exits 1 without a netlist when HOME has no .xschem folder, and can cut a
+# netlist short when many start in one second, so the last line is checked.
+build/netlist/%.spice: cells/%.sch
+	@mkdir -p build/netlist $(HOME)/.xschem
+	xschem --rcfile $(XSCHEMRC) -n -s -q -x --tcl 'set undo_type memory; set top_is_subckt 1' \
+	  --netlist_path build/netlist -o build/netlist $<
+	@tail -n 1 $@ | grep -qx '.ends' || { echo "netlist of $< is cut short"; rm -f $@; exit 1; }
+	@! grep -q 'IS MISSING' $@ || { echo "netlist of $< has missing symbols"; rm -f $@; exit 1; }
+
+include mk/logic.mk
+
+clean:
+	rm -rf build

@@ -1,0 +1,105 @@
+Design review
+=============
+
+The plan was reviewed before design work by reading it against the requirements and by working small
+charge-level cases through it. A second set of cases came later from a reading of the plan alone. Each
+line below gives the failing case, how bad it is, what was done, and the test or run in this project
+that covers it now. Where nothing covers it yet, the line says so and the item stands in
+``signoff/pending``.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 10 30 32
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Step b used the old s1 because decisions were registered on the rising edge, and s1 raced its
+       enable through the non-overlap gap (code 512 instead of 665 at +150 mV).
+     - blocks the design
+     - The comparator strobes at the start of phi1 and its SR latch output is gated with the phase
+       in the drivers, so a data-dependent drive only moves while its phase is low.
+     - codes bench (tt in CI); the Icarus sequencer test checks that no enable moves while its phase
+       is high
+   * - OTA offset leaves C times Vos on the integrator at every transfer, through different
+       capacitances on the two branches of step a (3 missing codes at 0.5 mV).
+     - blocks the design
+     - Input offset storage in the integrator. Cf stays in place during reset, so it ends holding the
+       offset, which becomes a constant input-referred offset.
+     - loop bench prints the stored residual at the VG (vg_residual_mv) at every corner. The offset
+       bench under mismatch and the model rows are not built yet.
+   * - C2 precharged across the references carried a top-plate charge onto the VG, and the floating
+       bottom node gave a gain error.
+     - breaks codes_tt
+     - VCM = 0.55 V with VREFP = 1.05 V and VREFN = 0.05 V, C2's top precharged to VCM. The bottom
+       nodes carry dummy junctions so b1 and b2 see the same parasitic.
+     - codes bench with inputs at 0.9 of full scale on both sides. A DAC block bench printing the
+       share ratio is not built yet.
+   * - Mismatch entering after each pair's first decision left a wide code at mid-scale and no margin
+       on the cancellation row.
+     - breaks cancel_gain
+     - One redundant decision after pair 3, weight 4 LSB, taken by a share of C2 with C1 on the VG.
+     - the sequencer and its Icarus test carry the redundant step; the model rows are not built yet
+   * - One VG common mode gave an input pair no headroom at ss_cold.
+     - blocks the design
+     - Offset storage decouples the OTA input level from the VG. The OTA is a folded cascode with an
+       NMOS pair at L = 0.5 um, which still works at 0.55 V common mode at ss_cold.
+     - loop bench at every corner, including the storage connection
+   * - Transmission gates near mid-rail are nearly off at ss_cold.
+     - breaks codes at ss_cold
+     - Cs tracks for 19 cycles. Mid-rail switches use L = 0.3 um for the lower threshold.
+     - sampler bench prints the tracking resistance over the input range at every corner
+   * - The phase generator toggles in power-down and draws 15 uA at ff_hot.
+     - breaks pd_current
+     - A clock gate at the CLK entry, enabled by the synchronised PD.
+     - pd bench at ff_hot with the clock running
+   * - The noise budget left out the OTA.
+     - margin of sndr and cancel_gain
+     - Budget with the OTA terms, Cc of 2 pF, Cs = Cf = 6 pF, C1 = C2 = 3 pF.
+     - not built yet; the model and its .noise inputs come with the model rows
+   * - One transistor-level conversion costs minutes of CPU.
+     - CI misses its aim
+     - One conversion per deck, the eight decks run side by side.
+     - the README records the measured time of one conversion deck and of a whole CI run
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 10 30 32
+
+   * - Failing case
+     - Severity
+     - Resolution
+     - Covered by
+   * - Sequencer enables change on the CLK edge that starts phi1. With clock-tree and flop delay
+       beyond the non-overlap gap, an old share enable would still be high when phi1 rises.
+     - breaks codes
+     - Fixed. phi1-group enables are registered on the falling edge and phi2-group enables on the
+       rising edge. The sequencer is clocked from the late phi1 delayed by about 0.4 ns, so every
+       enable moves only after the late phase it gates has fallen.
+     - Icarus sequencer test (no enable moves while its phase is high); a stand-alone run of the
+       logic deck at tt, ss_cold and ff_hot. Routed minimum and maximum delays come with the flow and
+       are not simulated yet.
+   * - Noise frozen on the offset-storage capacitors is carried into every transfer, about five
+       times over.
+     - margin of sndr and cancel_gain
+     - Still open. A .noise estimate of the voltage across the storage capacitors in the storage
+       connection gave 80 uV rms at tt and 101 uV at ff_hot, which the model must carry.
+     - listed in signoff/pending until the model carries it
+   * - The power rows leave out the sequencer, which runs in Icarus and draws no current.
+     - can hide a miss of pd_current
+     - Still open. The synthesised sequencer as kit-cell transistors belongs in the pd and power
+       benches once the flow exists.
+     - listed in signoff/pending
+   * - CLK stops as PD rises, so the logic never sees the power-down and wakes with a false VALID.
+     - first code after wake-up wrong
+     - Handled by the design. PD resets the synchroniser flops asynchronously and the NAND of the
+       synchronised run signal and RST_N resets the sequencer at once, with only the release
+       synchronised to CLK.
+     - wake bench, with a second release after CLK was stopped in mid-conversion
