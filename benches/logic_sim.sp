@@ -141,20 +141,20 @@ echo "gap12_ns = $&gap12_ns"
 echo "gap21_ns = $&gap21_ns"
 echo "gap_data_ns = $&gap_data_ns"
 
-* early before late: sampling instant at the end of cycle 0, C2 bottom side in cycle 10
+* early before late: sampling instant at the end of cycle 0, the VG switch ahead of the share in cycle 10
 let from = edge0 + 19 * period + 30n
 meas tran trke_fall when v(s_trke)=$&half fall=1 from=$&from
 meas tran trk_fall when v(s_trk)=$&half fall=1 from=$&from
-meas tran xfe_rise when v(s_xfe)=$&half rise=1 from=$&from
+meas tran xf_rise when v(s_xf)=$&half rise=1 from=$&from
 let from = edge0 + 29 * period + 30n
 meas tran sh_fall when v(d_sh)=$&half fall=1 from=$&from
 meas tran in_fall2 when v(d_in)=$&half fall=1 from=$&from
 let sample_lead_ns = (trk_fall - trke_fall) * 1e9
-let transfer_gap_ns = (xfe_rise - trk_fall) * 1e9
-let share_lead_ns = (in_fall2 - sh_fall) * 1e9
+let transfer_gap_ns = (xf_rise - trk_fall) * 1e9
+let vg_lead_ns = (sh_fall - in_fall2) * 1e9
 echo "sample_lead_ns = $&sample_lead_ns"
 echo "transfer_gap_ns = $&transfer_gap_ns"
-echo "share_lead_ns = $&share_lead_ns"
+echo "vg_lead_ns = $&vg_lead_ns"
 
 * enables move after the late phase they gate has fallen
 let from = edge0 + 19 * period + 5n

@@ -103,3 +103,24 @@ Second review
        synchronised run signal and RST_N resets the sequencer at once, with only the release
        synchronised to CLK.
      - wake bench, with a second release after CLK was stopped in mid-conversion
+
+Found during design
+-------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 10 30 32
+
+   * - Failing case
+     - Severity
+     - Resolution
+     - Covered by
+   * - The plan opens the switch on C2's bottom side before its VG switch. In a share with C2 on the
+       VG, the share switch then returns its channel charge through C2 into the integrator, at 0.8 V
+       on the P side and 0.3 V on the N side, so it does not cancel. The first step of an input
+       below mid-scale came out 1 mV short, and the input at -40.5 mV read 3 LSB low.
+     - breaks codes_tt
+     - Every switch on C2's top plate or on the VG runs on the early phase, the bottom-side switches
+       on the late one, as in bottom-plate sampling. The same DAC run then moved the residue within
+       0.05 mV of the ideal on the first step of either sign.
+     - codes bench; the stand-alone logic deck prints the lead of the VG switch over the share switch

@@ -100,3 +100,14 @@ The first whole-converter deck took about 25 CPU-minutes for one conversion. XSP
 A devices are present, and the logic with its delay chains adds many time points. Setting xtrtol back to
 7 and reltol to 1e-3 brought one conversion to 8.7 CPU-minutes. Seen in stand-alone runs of one
 conversion deck at tt.
+
+Switch order in a transfer
+--------------------------
+
+The input at -40.5 mV read 467 against an ideal 470 at tt. Its first step, a share with C2 on the VG,
+moved the residue by 248.9 mV instead of 250 mV. The share switch opened before the VG switch, as the plan
+had it, so half of its channel charge went back through C2 into the integrator, with opposite signs on the
+two sides. The VG and top-plate switches now open first on the early phase, and the share and dump
+switches follow on the late phase. With the DAC and an ideal integrator in a stand-alone testbench the
+first step then came within 0.05 mV of the ideal for either sign. Seen in the codes bench at tt and in a
+stand-alone run of the same deck with the residue read at every cycle.

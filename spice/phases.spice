@@ -64,6 +64,9 @@ xseqd seq_d p1 vdd vss sg13g2_dlygate4sd3_1
 xseqb seq_clk seq_d vdd vss sg13g2_buf_2
 
 * dac drives
+* Switches on C2's top plate and on the VG close and open on the early phase, the bottom-side
+* switches on the late one. The top plate is then isolated before a bottom switch opens, so the
+* channel charge of the share and dump switches never reaches the integrator.
 * q moves only in the phi1 of a strobe cycle, where SHA1 is low, so every term that reads
 * q is steady while its phase is high.
 xpre x_pre p1 rst1 p2 rst2 vdd vss sg13g2_a22oi_1
@@ -75,24 +78,24 @@ xt2v x_t2v p1e t2v_1 p2e t2v_2 vdd vss sg13g2_a22oi_1
 xt2vo x_t2v d_t2v d_t2v_b vdd vss driver
 
 xb2v2 b2v_2 dmp2 dmx2 vdd vss sg13g2_or2_1
-xb2v x_b2v p2e b2v_2 vdd vss sg13g2_nand2_1
+xb2v x_b2v p2 b2v_2 vdd vss sg13g2_nand2_1
 xb2vo x_b2v d_b2v d_b2v_b vdd vss driver
 
 xsh2 sh_2 shb2 shr2 vdd vss sg13g2_or2_1
-xsh x_sh p1e sha1 p2e sh_2 vdd vss sg13g2_a22oi_1
+xsh x_sh p1 sha1 p2 sh_2 vdd vss sg13g2_a22oi_1
 xsho x_sh d_sh d_sh_b vdd vss driver
 
 xin1 in_1 sha1 q_b vdd vss sg13g2_and2_1
 xin2o in_or dmx2 shr2 vdd vss sg13g2_or2_1
 xin2n in_2n in_or q_b shb2 q vdd vss sg13g2_a22oi_1
 xin2 in_2 in_2n vdd vss sg13g2_inv_1
-xin x_in p1 in_1 p2 in_2 vdd vss sg13g2_a22oi_1
+xin x_in p1e in_1 p2e in_2 vdd vss sg13g2_a22oi_1
 xino x_in d_in d_in_b vdd vss driver
 
 xx2o x_or dmp2 dmx2 shr2 vdd vss sg13g2_or3_1
 xx2n x_2n x_or q shb2 q_b vdd vss sg13g2_a22oi_1
 xx2 x_2 x_2n vdd vss sg13g2_inv_1
-xx x_x p2 x_2 vdd vss sg13g2_nand2_1
+xx x_x p2e x_2 vdd vss sg13g2_nand2_1
 xxo x_x d_x d_x_b vdd vss driver
 
 xb1v1 b1v_1 c1r1 rst1 vdd vss sg13g2_or2_1
@@ -104,9 +107,9 @@ xtrk x_trk p1 trk1 p2 trk2 vdd vss sg13g2_a22oi_1
 xtrko x_trk s_trk s_trk_b vdd vss driver
 xtrke x_trke p1e trk1 p2e trk2 vdd vss sg13g2_a22oi_1
 xtrkeo x_trke s_trke s_trke_b vdd vss driver
-xxf x_xf p1 xf1 p2 xf2 vdd vss sg13g2_a22oi_1
+xxf x_xf p1e xf1 p2e xf2 vdd vss sg13g2_a22oi_1
 xxfo x_xf s_xf s_xf_b vdd vss driver
-xxfe x_xfe p1e xf1 p2e xf2 vdd vss sg13g2_a22oi_1
+xxfe x_xfe p1 xf1 p2 xf2 vdd vss sg13g2_a22oi_1
 xxfeo x_xfe s_xfe s_xfe_b vdd vss driver
 
 * integrator drives
