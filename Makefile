@@ -7,7 +7,7 @@ XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 CELLS    := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlist rtl test clean
+.PHONY: all netlist rtl test plot clean
 .DELETE_ON_ERROR:
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
@@ -22,6 +22,11 @@ test: netlist rtl
 	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
 
 netlist: $(NETLISTS)
+
+# doc/conversion.png from one conversion at typical; needs the run that `make` leaves
+plot:
+	tclsh scripts/waveform.tcl -0.040527
+	python3 scripts/plot_conversion.py build/waveform/conversion.raw doc/conversion.png
 
 # xschem exits 1 without a netlist when HOME has no .xschem folder, and can cut a
 # netlist short when many start in one second, so the last line is checked.

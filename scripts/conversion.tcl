@@ -69,8 +69,8 @@ proc conversion::write_spiceinit {folder} {
     close $channel
 }
 
-# one conversion deck; header holds the corner, netlist the leaf cells
-proc conversion::write_deck {path header netlist vin_diff} {
+# one conversion deck; header holds the corner, netlist the leaf cells, probes are saved to conversion.raw
+proc conversion::write_deck {path header netlist vin_diff {probes {}}} {
     variable root
     set stdcells [file join $::env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]
     set channel [open $path w]
@@ -84,7 +84,9 @@ proc conversion::write_deck {path header netlist vin_diff} {
     puts $channel ".model sequencer_cosim d_cosim simulation=\"ivlng\" sim_args=\[\"[file join $root build rtl sequencer.vvp]\"\] delay=1p"
     puts $channel ".param vin_diff=$vin_diff"
     puts $channel ".include [file join $root benches fixture.inc]"
-    puts $channel [string map [list @ROOT@ $root] {
+    set saved [join [concat {v(valid)} [lmap bit {9 8 7 6 5 4 3 2 1 0} {format v(data%d) $bit}] $probes]]
+    set write [expr {[llength $probes] ? "write conversion.raw" : ""}]
+    puts $channel [string map [list @SAVED@ $saved @WRITE@ $write] {
 * reset released after the supply ramp, powered up throughout
 Vreset reset_source 0 pwl(0 0 100n 0 100.2n {vdd})
 Rreset reset_source rst_n 50
@@ -96,8 +98,9 @@ Vrun clk_run 0 1
 .control
 set num_threads=1
 set xtrtol=7
-save v(valid) v(data9) v(data8) v(data7) v(data6) v(data5) v(data4) v(data3) v(data2) v(data1) v(data0)
+save @SAVED@
 tran 0.5n 2.1u
+@WRITE@
 let valid_at = -1
 meas tran valid_at when v(valid)=0.6 rise=1 td=200n
 if valid_at < 0
