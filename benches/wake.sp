@@ -4,7 +4,7 @@
 .include $ROOT/spice/phases.spice
 .include $ROOT/spice/areto.spice
 .model sequencer_cosim d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/sequencer.vvp"] delay=1p
-.param vin_diff=0.179199 expected=695
+.param vin_diff=0.179199
 .include $ROOT/benches/fixture.inc
 
 * Powered down with the clock running until 300 ns. At 2.66 us, in the middle of the second
@@ -24,6 +24,8 @@ set num_threads=1
 set xtrtol=7
 save v(valid) v(data9) v(data8) v(data7) v(data6) v(data5) v(data4) v(data3) v(data2) v(data1) v(data0)
 tran 0.5n 5.0u
+* ideal code of the 0.179199 V input
+let expected = 695
 let worst = -1
 foreach start 300n 3060n
   let first = -1
