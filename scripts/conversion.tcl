@@ -113,7 +113,7 @@ let weight = 512
 foreach bit 9 8 7 6 5 4 3 2 1 0
   let level = -1
   meas tran level find v(data$bit) at=$&sample_at
-  if level < 0
+  if level < -0.1
     echo "no level on data$bit"
     quit 1
   end

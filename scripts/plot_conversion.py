@@ -44,7 +44,7 @@ def main(raw, png):
     axes[0].plot(time, trace("xdut.outp"), label="outp")
     axes[0].plot(time, trace("xdut.outn"), label="outn")
     axes[0].set_ylabel("integrator (V)")
-    axes[1].plot(time, (trace("xdut.outp") - trace("xdut.outn")) * 1e3, color="k")
+    axes[1].plot(time, (trace("xdut.outp") - trace("xdut.outn")) * 1e3, color="k", label="outp - outn")
     axes[1].set_ylabel("residue (mV)")
     axes[2].plot(time, trace("xdut.xcore.gp") * 1e3, label="gp")
     axes[2].plot(time, trace("xdut.xcore.gn") * 1e3, label="gn")
