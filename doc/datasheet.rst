@@ -65,4 +65,52 @@ signal-dependent channel charge is released.
 Performance
 -----------
 
-PERFORMANCE_TABLE
+The figures come from `signoff run signoff/areto.toml` on the schematics, as the CI run of this version made
+them. The layout is not drawn yet, and the corners are not closed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - tt
+     - ss_cold
+     - ff_hot
+     - Limit
+   * - Code error over eight DC inputs (LSB)
+     - 1
+     - 4
+     - 1
+     - at most 2
+   * - Active power at 1 MS/s, supply and references (mW)
+     - 1.07
+     -
+     -
+     - at most 1.8
+   * - Power-down current, clock running (uA)
+     -
+     -
+     - 4.8
+     - at most 10
+   * - Power-down release to first valid code (us)
+     - 1.73
+     - 1.73 (first release only)
+     - 1.73
+     - at most 2
+   * - OTA loop gain in the integrator (dB)
+     - 66.8
+     - 69.3
+     - 63.7
+     - at least 60
+   * - OTA phase margin, differential and common mode (deg)
+     - 76.6, 69.1
+     - 72.7, 67.8
+     - 79.5, 67.6
+     - at least 60
+   * - Bias settling from release or supply ramp (us)
+     - 0.086
+     - 0.114
+     - 0.082
+     - at most 0.5
+
+The power-down current leaves out the sequencer's own leakage, because the sequencer runs as RTL in the
+simulation. The offset is reported untrimmed and has not been run under mismatch yet.

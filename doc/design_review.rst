@@ -83,9 +83,9 @@ Second review
      - Fixed. phi1-group enables are registered on the falling edge and phi2-group enables on the
        rising edge. The sequencer is clocked from the late phi1 delayed by about 0.4 ns, so every
        enable moves only after the late phase it gates has fallen.
-     - Icarus sequencer test (no enable moves while its phase is high); a stand-alone run of the
-       logic deck at tt, ss_cold and ff_hot. Routed minimum and maximum delays come with the flow and
-       are not simulated yet.
+     - Icarus sequencer test (no enable moves while its phase is high); runs of the phases bench at
+       tt, ss_cold and ff_hot, made before the early and late drives of the DAC were swapped. Routed
+       minimum and maximum delays come with the flow and are not simulated yet.
    * - Noise frozen on the offset-storage capacitors is carried into every transfer, about five
        times over.
      - margin of sndr and cancel_gain

@@ -36,12 +36,15 @@ at the end of this work, at the corner named. All are schematic figures; nothing
 | cm_phase_margin | common-mode loop phase margin (deg) | at least 60 | 69.1 | 67.8 | 67.6 | met |
 | | offset residual stored at the VG (mV) | | 0.010 | 0.006 | 0.012 | printed |
 | bias_startup | bias settling to 1 % (us) | at most 0.5 | 0.086 | 0.114 | 0.082 | met |
-| wake_time | power-down release to first valid code (us) | at most 2 | WAKE_TT | WAKE_SS | WAKE_FF | WAKE_STATUS |
-| active_power | supply and reference power at 1 MS/s (mW) | at most 1.8 | POWER_TT | | | met |
+| wake_time | power-down release to first valid code (us) | at most 2 | 1.73 | 1.73, see below | 1.73 | met at tt and ff_hot, open at ss_cold |
+| active_power | supply and reference power at 1 MS/s (mW) | at most 1.8 | 1.07 | | | met |
 | pd_current | supply current in power-down, clock running (uA) | at most 10 | | | 4.8 | met, without the sequencer's own leakage |
 
-The model rows (sndr, sndr_mismatch, cancel_gain, model_agreement), the logic and flow rows and the
-stretch rows are not built yet and stand in `signoff/pending` with their reasons.
+The wake bench releases PD twice, once with the clock running and once after the clock was stopped in the
+middle of a conversion. At ss_cold the first release gave 1.73 us, but ngspice stopped the run with
+'timestep too small' at 4.28 us, after the second release, so the row has no value at that corner yet.
+The model rows (sndr, sndr_mismatch, cancel_gain, model_agreement), the logic and flow rows and the stretch
+rows are not built yet and stand in `signoff/pending` with their reasons.
 
 The waveforms of one conversion at tt (input -40.5 mV, code 469 against an ideal 470) were looked at node by
 node: the integrator outputs outp and outn, the VG nodes gp and gn, the comparator clock c_clk and its
@@ -76,4 +79,9 @@ the specification. Only its verdict `SIGNOFF PASS` means signed off.
 
 ## CPU time
 
-CPU_TIME
+The CI budget comes from measured times. One conversion deck, as `benches/codes.tcl` writes it, took 8.7
+CPU-minutes at tt when run alone. The eight decks of `signoff sim signoff/areto.toml codes --corner tt` took
+12.4 minutes of wall time and 82.6 CPU-minutes on 8 cores. Most of that time goes to the phase generator,
+whose delay chains put many time points into every clock edge. The whole CI run (`bash .ci/run` on a clean
+clone with 8 cores) took 54 minutes (365 CPU-minutes), over the 30-minute aim, because the codes and wake benches run
+at three corners each.
