@@ -7,7 +7,10 @@ XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 CELLS    := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlist rtl test plot clean
+MAGICRC  := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
+LAYOUTS  := $(patsubst layout/%.tcl,build/layout/%.gds,$(filter-out layout/common.tcl,$(wildcard layout/*.tcl)))
+
+.PHONY: all netlist rtl layout layout-png test plot clean
 .DELETE_ON_ERROR:
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
@@ -17,11 +20,29 @@ all: netlist rtl
 	signoff sim signoff/areto.toml codes --corner tt
 	@sed -n '/^vin (V)/,/^code_error_lsb/p' build/signoff/areto.sim.codes/spec/codes/tt/command.log
 
-test: netlist rtl
+test: netlist rtl layout
 	tclsh tests/test_conversion.tcl
+	tclsh tests/test_offset.tcl
+	tclsh tests/test_benches.tcl
+	tclsh tests/test_capitals.tcl
 	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
 
 netlist: $(NETLISTS)
+
+layout: $(LAYOUTS)
+
+# Magic exits 0 on a script error and can leave an old GDS, so the GDS is removed first and
+# checked after.
+build/layout/%.gds: layout/%.tcl layout/common.tcl layout/ota_extblock.py
+	@mkdir -p build/layout
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null
+	@test -s $@ || { echo "$< wrote no $@"; exit 1; }
+
+# doc/*_layout.png from the GDS
+layout-png: layout
+	for cell in $(notdir $(basename $(LAYOUTS))); do \
+	  klayout -zz -r scripts/layout_png.py -rd gds=build/layout/$$cell.gds -rd png=doc/$${cell}_layout.png || exit 1; done
 
 # doc/conversion.png from one conversion at typical; needs the run that `make` leaves
 plot:

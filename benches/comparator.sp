@@ -70,30 +70,55 @@ hnn nmid 0 vxn -1k
 
 .control
 set num_threads=1
+let noise_uv = -1
 noise v(nout) vnd dec 20 1e6 1e10
 save v(clk) v(q) v(q_b) v(xdut.outp) v(xdut.outn) i(vsup) i(vkp) i(vkn)
+let tend = 0
 tran 20p 1u
+let tend = time[length(time) - 1]
+if tend lt 0.999u
+  echo "comparator: the transient stopped at $&tend s, no figures"
+  quit 1
+end
+
+* A failed measure keeps its preset, so every measure starts from -1, which none can
+* return, and the run stops there without a figure.
+let isup = -1
 meas tran isup avg i(vsup) from=0 to=1u
+if isup eq -1
+  echo "comparator: no supply current, no figures"
+  quit 1
+end
 let outcm = (v(xdut.outp) + v(xdut.outn)) / 2
 
 * strobes at 0.1 mV, each after a decision of the other sign
-* Every figure is preset to a failing value, because a failed measure in a loop keeps its last result.
+* The noise takes the shortest integration time, which lets the most noise through.
 let decision = 0
-let tint = 0
+let tint = 1
 let kick = 0
 let kickdiff = 0
 foreach start 200e-9 250e-9 400e-9 500e-9 700e-9 800e-9
   let stop = $start + 23e-9
-  let dq = 1
-  let dqb = 1
-  let ts = 1
+  let dq = -1
+  let dqb = -1
+  let qp = -1
+  let qn = -1
+  let ts = -1
   meas tran dq trig v(clk) val=$&half td=$start rise=1 targ v(q) val=$&half td=$start cross=1
   meas tran dqb trig v(clk) val=$&half td=$start rise=1 targ v(q_b) val=$&half td=$start cross=1
   meas tran qp integ i(vkp) from=$start to=$&stop
   meas tran qn integ i(vkn) from=$start to=$&stop
   meas tran ts when outcm=$&vend td=$start fall=1
+  if (dq eq -1) or (dqb eq -1) or (qp eq -1) or (qn eq -1) or (ts eq -1)
+    echo "comparator: a measure failed at the strobe from $start s, no figures"
+    quit 1
+  end
+  if (ts le $start) or (ts ge $&stop) or (dq ge 23e-9) or (dqb ge 23e-9)
+    echo "comparator: no decision within the strobe from $start s, no figures"
+    quit 1
+  end
   let decision = max(decision, max(dq, dqb))
-  let tint = max(tint, ts - $start)
+  let tint = min(tint, ts - $start)
   let kick = max(kick, max(qp, qn))
   let kickdiff = max(kickdiff, abs(qp - qn))
 end
@@ -104,12 +129,16 @@ let h = sin(pi * f * tint) / (pi * f * tint)
 let w = noise1.inoise_spectrum^2 * h^2
 let last = length(f) - 1
 let band = (f[1,last] - f[0,last-1]) * (w[1,last] + w[0,last-1]) / 2
+let noise_uv = sqrt(mean(band) * length(band)) * 1e6
+if not (noise_uv gt 0)
+  echo "comparator: no noise spectrum, no figures"
+  quit 1
+end
 
 let decision_ns = decision * 1e9
 let power_uw = -isup * vsupply * 1e6
 let kick_fc = kick * 1e15
 let kickdiff_fc = kickdiff * 1e15
-let noise_uv = sqrt(mean(band) * length(band)) * 1e6
 echo "decision_ns = $&decision_ns"
 echo "power_uw = $&power_uw"
 echo "kickback_fc = $&kick_fc"

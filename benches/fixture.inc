@@ -1,32 +1,43 @@
-* areto fixture: bench supply, references, clock and input, each through a source impedance
-* Every source ramps up from zero in 50 ns, so the operating point at time zero is all zero and
-* the bias, the OTA and the logic start up as on the bench.
-Vsupply vdd_source 0 pwl(0 0 50n {vdd})
+* areto fixture: supply, references, clock and inputs, each through a source impedance
+* Every source sits at its value from time zero. PD is high at first, so the synchroniser and
+* the sequencer start in reset and the bias starts inside the sequencer's wait.
+* A deck sets vin1 to vin4 (conversion k samples vink), pd_release, pd_stop, pd_restart,
+* clock_pulses and clock_restart.
+Vsupply vdd_source 0 {vdd}
 Rsupply vdd_source vdd 0.5
 Csupply vdd 0 100n
 
-Vrefp vrefp_source 0 pwl(0 0 50n {vrefp})
+Vrefp vrefp_source 0 {vrefp}
 Rrefp vrefp_source vrefp 20
 Crefp vrefp 0 1n
-Vrefn vrefn_source 0 pwl(0 0 50n {vrefn})
+Vrefn vrefn_source 0 {vrefn}
 Rrefn vrefn_source vrefn 20
 Crefn vrefn 0 1n
-Vcm vcm_source 0 pwl(0 0 50n {vcm})
+Vcm vcm_source 0 {vcm}
 Rcm vcm_source vcm 20
 Ccm vcm 0 1n
 
 * differential input around VCM
-Vinp vinp_source 0 pwl(0 0 50n {vcm + vin_diff/2})
+* CLK rises at 10 ns + k 50 ns and PD falls between edges 1 and 2, so conversion j (from 0)
+* samples at edge 20 + 20 j and its VALID comes with edge 36 + 20 j. Each input steps 200 ns
+* after the previous sampling instant, while Cs tracks.
+Vinp vinp_source 0 pwl(0 {vcm + vin1/2} 1.21u {vcm + vin1/2} 1.211u {vcm + vin2/2}
++ 2.21u {vcm + vin2/2} 2.211u {vcm + vin3/2} 3.21u {vcm + vin3/2} 3.211u {vcm + vin4/2})
 Rinp vinp_source vinp 50
-Vinn vinn_source 0 pwl(0 0 50n {vcm - vin_diff/2})
+Vinn vinn_source 0 pwl(0 {vcm - vin1/2} 1.21u {vcm - vin1/2} 1.211u {vcm - vin2/2}
++ 2.21u {vcm - vin2/2} 2.211u {vcm - vin3/2} 3.21u {vcm - vin3/2} 3.211u {vcm - vin4/2})
 Rinn vinn_source vinn 50
 
-* 20 MHz clock, first rising edge at 75 ns
-* The deck drives clk_run: high lets the clock through, low stops it low.
-Vclk clk_pulse 0 pulse(0 {vdd} 75n 100p 100p 24.9n 50n)
-Sclk clk_pulse clk_source clk_run 0 clock_stop
-.model clock_stop sw vt=0.5 vh=0.1 ron=1 roff=1e9
-Rstop clk_source 0 10k
+* power-down: high until pd_release, high again from pd_stop to pd_restart
+Vpd pd_source 0 pwl(0 {vdd} {pd_release} {vdd} {pd_release + 0.2n} 0 {pd_stop} 0
++ {pd_stop + 0.2n} {vdd} {pd_restart} {vdd} {pd_restart + 0.2n} 0)
+Rpd pd_source pd 50
+Vreset reset_source 0 {vdd}
+Rreset reset_source rst_n 50
+
+* 20 MHz clock, clock_pulses periods from 10 ns, then low until clock_restart
+Vclk clk_first 0 pulse(0 {vdd} 10n 100p 100p 24.9n 50n {clock_pulses})
+Vclk_again clk_source clk_first pulse(0 {vdd} {clock_restart} 100p 100p 24.9n 50n)
 Rclk clk_source clk 50
 
 xdut vdd 0 vinp vinn vrefp vrefn vcm clk rst_n pd
@@ -44,3 +55,15 @@ Cdata3 data3 0 10f
 Cdata2 data2 0 10f
 Cdata1 data1 0 10f
 Cdata0 data0 0 10f
+
+* initial state
+* With every switch open in power-down, ngspice finds no operating point: a node held only by
+* off switches and tied to another such node through a MIM capacitor (whose model has a 55 mOhm
+* series resistor) stops Newton, gmin and source stepping alike. Decks therefore run tran with
+* uic from this state, and the 85 ns in power-down settle every node before the clock starts.
+.ic v(vdd)={vdd} v(vrefp)={vrefp} v(vrefn)={vrefn} v(vcm)={vcm}
++ v(vinp)={vcm + vin1/2} v(vinn)={vcm - vin1/2} v(clk)=0 v(pd)={vdd} v(rst_n)={vdd}
++ v(xdut.xcore.gp)={vcm} v(xdut.xcore.gn)={vcm} v(xdut.outp)={vcm} v(xdut.outn)={vcm}
++ v(xdut.xcore.xintegrator.vcmfb)={vcm} v(xdut.q)=0 v(xdut.q_b)={vdd}
+
+.include $ROOT/benches/sequencer.inc

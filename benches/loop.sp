@@ -28,24 +28,14 @@ Viosb ios_b 0 pulse(0 {vdd} 198.3n 100p 100p 1 2)
 Virst irst 0 pulse({vdd} 0 199.3n 100p 100p 1 2)
 Virstb irst_b 0 pulse(0 {vdd} 199.3n 100p 100p 1 2)
 
-* integrator copy with the OTA outputs brought out for the probes and an offset source at one input
+* integrator copy with the OTA outputs brought out for the probes and an offset source at one input;
+* the feedback network is the leaf that the converter uses
 .subckt integrator_probe gp gn outp outn vcm ib i_os i_os_b i_rst i_rst_b cm1 cm1_b cm2 cm2_b pd pd_b vdd vss
 + oap oan sp sn vcmfb vos=0
 xota snx sp oap oan vcmfb vcm ib pd pd_b vdd vss ota
 vos snx sn {vos}
 xcmfb outp outn vcm vcmfb cm1 cm1_b cm2 cm2_b vdd vss cmfb
-xcfp gp outp cap_cmim w=63.25e-6 l=63.25e-6 m=1
-xcfn gn outn cap_cmim w=63.25e-6 l=63.25e-6 m=1
-xcsp sp gp cap_cmim w=44.72e-6 l=44.72e-6 m=1
-xcsn sn gn cap_cmim w=44.72e-6 l=44.72e-6 m=1
-xosnp sp i_os outp vss sg13_lv_nmos w=4u l=0.3u ng=1 m=1
-xospp sp i_os_b outp vdd sg13_lv_pmos w=8u l=0.3u ng=1 m=1
-xosnn sn i_os outn vss sg13_lv_nmos w=4u l=0.3u ng=1 m=1
-xospn sn i_os_b outn vdd sg13_lv_pmos w=8u l=0.3u ng=1 m=1
-xrsnp gp i_rst vcm vss sg13_lv_nmos w=4u l=0.3u ng=1 m=1
-xrspp gp i_rst_b vcm vdd sg13_lv_pmos w=8u l=0.3u ng=1 m=1
-xrsnn gn i_rst vcm vss sg13_lv_nmos w=4u l=0.3u ng=1 m=1
-xrspn gn i_rst_b vcm vdd sg13_lv_pmos w=8u l=0.3u ng=1 m=1
+xfeedback gp gn sp sn outp outn vcm i_os i_os_b i_rst i_rst_b vdd vss feedback
 .ends integrator_probe
 
 * probe at the OTA outputs, a series source for voltage injection and a shunt source for current injection
@@ -106,7 +96,9 @@ cod_n outnd 0 2p
 ecmd cmd 0 vol='(v(outpd)+v(outnd))/2'
 lcmd vcmfbd cmd 1g
 
-.option rshunt=1e12
+* With the feedback leaf in every copy the sparse solver lost its pivot at the first time step
+* ('timestep too small' at node vdd, extracted OTA, tt and ff_hot); a larger pivrel keeps it.
+.option rshunt=1e12 pivrel=1e-2
 * The unity-gain OTA with its CMFB is a hard start for Newton at ss_cold, so every copy gets a first guess.
 .nodeset v(outpa)={vcm} v(outna)={vcm} v(xa.xota.o1a)=0.48 v(xa.xota.o1b)=0.48 v(xa.xota.za)=0.48 v(xa.xota.zb)=0.48
 + v(xa.xota.fa)={vdd-0.4} v(xa.xota.fb)={vdd-0.4} v(xa.xota.tail)=0.2 v(xa.xota.tcm)=0.2 v(xa.xota.na)=0.16 v(xa.xota.nb)=0.16
@@ -154,10 +146,19 @@ foreach mode 0 1
     let tdb = db(t)
     let tph = 180/pi*cph(t)
     let gain = -1e3
+    let fc = -1
     let phase = -1e3
     meas ac gain find tdb at=1k
     meas ac fc when tdb=0 fall=1
+    if (gain eq -1e3) or (fc eq -1)
+      echo "loop: no gain or no 0 dB crossing in copy $c, no figures"
+      quit 1
+    end
     meas ac phase find tph at=fc
+    if phase eq -1e3
+      echo "loop: no phase at the crossing in copy $c, no figures"
+      quit 1
+    end
     let margin = 180+phase
     if $mode = 0
       if k < 3 & gain < lg
@@ -181,8 +182,13 @@ alterparam inj_i=0
 alterparam ph_n=180
 reset
 tran 0.1n 230n
+let vgd = 1e3
 let vgdiff = v(vgp)-v(vgn)
 meas tran vgd find vgdiff at=225n
+if vgd eq 1e3
+  echo "loop: no VG difference after the release, no figures"
+  quit 1
+end
 let residual = abs(vgd)*1e3
 
 echo "loop_gain_db = $&lg"

@@ -3,24 +3,27 @@
 .include $ROOT/spice/core.spice
 .include $ROOT/spice/phases.spice
 .include $ROOT/spice/areto.spice
-.model sequencer_cosim d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/sequencer.vvp"] delay=1p
-.param vin_diff=0.179199
+
+* running from 85 ns, powered down again at 300 ns
+.param vin1=0.179199 vin2=0.179199 vin3=0.179199 vin4=0.179199
+.param pd_release=85n pd_stop=300n pd_restart=1 clock_pulses=1e6 clock_restart=1
 .include $ROOT/benches/fixture.inc
 
-* running first, then powered down at 300 ns
-Vreset reset_source 0 pwl(0 0 100n 0 100.2n {vdd})
-Rreset reset_source rst_n 50
-Vpd pd_source 0 pwl(0 0 300n 0 300.2n {vdd})
-Rpd pd_source pd 50
-Vrun clk_run 0 1
-
-.options method=gear reltol=1e-3
+* With trtol 7 ngspice stepped through the comparator's regeneration in 300 ps steps and decided
+* residues of several mV wrongly at ss_cold. trtol 2 kept every decision right at reltol 1e-3.
+.options method=gear reltol=1e-3 klu
 .control
 set num_threads=1
-set xtrtol=7
+set xtrtol=2
 save i(vsupply)
-tran 0.5n 2.3u
-meas tran supply avg i(vsupply) from=1.3u to=2.3u
+tran 2n 2.0u uic
+* the supply delivers current, so i(vsupply) is negative; a failed measure leaves it at 1
+let supply = 1
+meas tran supply avg i(vsupply) from=1.0u to=2.0u
+if supply >= 0
+  echo "no supply current measured"
+  quit 1
+end
 let current = -supply * 1e6
 echo "current_ua = $&current"
 .endc

@@ -3,33 +3,36 @@
 .include $ROOT/spice/core.spice
 .include $ROOT/spice/phases.spice
 .include $ROOT/spice/areto.spice
-.model sequencer_cosim d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/sequencer.vvp"] delay=1p
-.param vin_diff=0.179199
+.param vin1=0.179199 vin2=0.179199 vin3=0.179199 vin4=0.179199
+.param pd_release=85n pd_stop=1 pd_restart=2 clock_pulses=1e6 clock_restart=1
 .include $ROOT/benches/fixture.inc
 
-Vreset reset_source 0 pwl(0 0 100n 0 100.2n {vdd})
-Rreset reset_source rst_n 50
-Vpd pd_source 0 0
-Rpd pd_source pd 50
-Vrun clk_run 0 1
-
-.options method=gear reltol=1e-3
+* With trtol 7 ngspice stepped through the comparator's regeneration in 300 ps steps and decided
+* residues of several mV wrongly at ss_cold. trtol 2 kept every decision right at reltol 1e-3.
+.options method=gear reltol=1e-3 klu
 .control
 set num_threads=1
-set xtrtol=7
-save v(valid) i(vsupply) i(vrefp) i(vrefn) i(vcm) v(vdd_source) v(vrefp_source) v(vrefn_source) v(vcm_source)
-tran 0.5n 3.1u
+set xtrtol=2
+save v(vdd) v(valid) v(data9) v(data8) v(data7) v(data6) v(data5) v(data4) v(data3) v(data2) v(data1) v(data0)
+save i(vsupply) i(vrefp) i(vrefn) i(vcm) v(vdd_source) v(vrefp_source) v(vrefn_source) v(vcm_source)
+tran 2n 2.85u uic
+.endc
+.include $ROOT/benches/read_codes.inc
+.control
 * one whole conversion, from one VALID to the next
-let start = -1
-let stop = -1
-meas tran start when v(valid)=0.6 rise=1 td=200n
-meas tran stop when v(valid)=0.6 rise=2 td=200n
-if stop < 0
+if pulses < 2
   echo "fewer than two conversions"
   quit 1
 end
+let start = valid_times[0]
+let stop = valid_times[1]
 let delivered = -(v(vdd_source)*i(vsupply) + v(vrefp_source)*i(vrefp) + v(vrefn_source)*i(vrefn) + v(vcm_source)*i(vcm))
+let energy = -1
 meas tran energy integ delivered from=$&start to=$&stop
+if energy <= 0
+  echo "no energy over the conversion"
+  quit 1
+end
 let active = energy / (stop - start) * 1e3
 echo "active_mw = $&active"
 .endc

@@ -15,21 +15,52 @@ rpdb pdb 0 1k
 rpdbb pdbbs pdbb 1k
 xb ib1b ib2b pdb pdbb vddb 0 bias
 
-* OTA loads, PMOS diodes near vdd - 0.5 V
+* OTA bias inputs on ib1, as in the ota cell
+* MB1 is the diode and vma reads its drain current alone, so the gate charge of the mirrors
+* does not count as bias current. The mirror drains sit at ground, which keeps them saturated
+* as in the OTA. ib2 is left open, as in the converter.
 vma la1 ib1a 0
-xla1 la1 la1 vdda vdda sg13_lv_pmos w=10u l=1u ng=2 m=1
-xla2 ib2a ib2a vdda vdda sg13_lv_pmos w=10u l=1u ng=2 m=1
+xmb1a la1 ib1a vdda vdda sg13_lv_pmos w=4u l=0.5u ng=1 m=1
+xmb2a 0 ib1a vdda vdda sg13_lv_pmos w=4u l=0.5u ng=1 m=1
+xmb4a 0 ib1a vdda vdda sg13_lv_pmos w=4u l=0.5u ng=1 m=1
+xm3aa 0 ib1a vdda vdda sg13_lv_pmos w=32u l=0.5u ng=8 m=1
+xm3ba 0 ib1a vdda vdda sg13_lv_pmos w=32u l=0.5u ng=8 m=1
+xm6aa 0 ib1a vdda vdda sg13_lv_pmos w=72u l=0.5u ng=18 m=1
+xm6ba 0 ib1a vdda vdda sg13_lv_pmos w=72u l=0.5u ng=18 m=1
+xmp1a ib1a pdba vdda vdda sg13_lv_pmos w=1u l=0.13u ng=1 m=1
+
 vmb lb1 ib1b 0
-xlb1 lb1 lb1 vddb vddb sg13_lv_pmos w=10u l=1u ng=2 m=1
-xlb2 ib2b ib2b vddb vddb sg13_lv_pmos w=10u l=1u ng=2 m=1
+xmb1b lb1 ib1b vddb vddb sg13_lv_pmos w=4u l=0.5u ng=1 m=1
+xmb2b 0 ib1b vddb vddb sg13_lv_pmos w=4u l=0.5u ng=1 m=1
+xmb4b 0 ib1b vddb vddb sg13_lv_pmos w=4u l=0.5u ng=1 m=1
+xm3ab 0 ib1b vddb vddb sg13_lv_pmos w=32u l=0.5u ng=8 m=1
+xm3bb 0 ib1b vddb vddb sg13_lv_pmos w=32u l=0.5u ng=8 m=1
+xm6ab 0 ib1b vddb vddb sg13_lv_pmos w=72u l=0.5u ng=18 m=1
+xm6bb 0 ib1b vddb vddb sg13_lv_pmos w=72u l=0.5u ng=18 m=1
+xmp1b ib1b pdbb vddb vddb sg13_lv_pmos w=1u l=0.13u ng=1 m=1
 
 .control
 set num_threads=1
 save i(vma) i(vmb) i(va)
+let tend = 0
 tran 0.5n 3u 0 1n
+let tend = time[length(time) - 1]
+if tend lt 2.999u
+  echo "startup: the transient stopped at $&tend s, no figures"
+  quit 1
+end
+
+* A failed measure keeps its preset, which no current here can take.
+let fina = -1
+let finb = -1
+let ipd = -1
 meas tran fina avg i(vma) from=2.9u to=3u
 meas tran finb avg i(vmb) from=2.9u to=3u
 meas tran ipd avg i(va) from=100n to=190n
+if (fina eq -1) or (finb eq -1) or (ipd eq -1)
+  echo "startup: a current measure failed, no figures"
+  quit 1
+end
 
 * last time outside 1 % of the final current
 let trel = 200.5n

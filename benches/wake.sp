@@ -3,65 +3,57 @@
 .include $ROOT/spice/core.spice
 .include $ROOT/spice/phases.spice
 .include $ROOT/spice/areto.spice
-.model sequencer_cosim d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/sequencer.vvp"] delay=1p
-.param vin_diff=0.179199
+
+* Powered down with the clock running until 300 ns. The clock stops low after its rising edge
+* at 2.16 us, in the second conversion, and PD rises at 2.21 us, so no edge clocks PD in. Both
+* come back at 2.41 us.
+.param vin1=0.179199 vin2=0.179199 vin3=0.179199 vin4=0.179199
+.param pd_release=300n pd_stop=2210n pd_restart=2410n clock_pulses=44 clock_restart=2410n
 .include $ROOT/benches/fixture.inc
 
-* Powered down with the clock running until 300 ns. At 2.66 us, in the middle of the second
-* conversion, PD rises and CLK stops low in the same instant, before any edge can clock PD in.
-* Both come back at 3.06 us.
-.param release=300n stop=2660n restart=3060n
-Vreset reset_source 0 pwl(0 0 100n 0 100.2n {vdd})
-Rreset reset_source rst_n 50
-Vpd pd_source 0 pwl(0 {vdd} {release} {vdd} {release + 0.2n} 0 {stop} 0 {stop + 0.2n} {vdd}
-+ {restart} {vdd} {restart + 0.2n} 0)
-Rpd pd_source pd 50
-Vrun clk_run 0 pwl(0 1 {stop} 1 {stop + 0.2n} 0 {restart} 0 {restart + 0.2n} 1)
-
-.options method=gear reltol=1e-3
+* With trtol 7 ngspice stepped through the comparator's regeneration in 300 ps steps and decided
+* residues of several mV wrongly at ss_cold. trtol 2 kept every decision right at reltol 1e-3.
+.options method=gear reltol=1e-3 klu
 .control
 set num_threads=1
-set xtrtol=7
-save v(valid) v(data9) v(data8) v(data7) v(data6) v(data5) v(data4) v(data3) v(data2) v(data1) v(data0)
-tran 0.5n 5.0u
+set xtrtol=2
+save v(vdd) v(valid) v(data9) v(data8) v(data7) v(data6) v(data5) v(data4) v(data3) v(data2) v(data1) v(data0)
+tran 2n 4.25u uic
+.endc
+.include $ROOT/benches/read_codes.inc
+.control
 * ideal code of the 0.179199 V input
 let expected = 695
+let releases = vector(2)
+let releases[0] = 300n
+let releases[1] = 2410n
 let worst = -1
-foreach start 300n 3060n
+let index = 0
+while index < 2
+  let start = releases[index]
   let first = -1
-  let pulse = 1
-  while pulse < 3
-    let valid_at = -1
-    meas tran valid_at when v(valid)=0.6 rise=$&pulse td=$start
-    if valid_at < 0
-      break
-    end
-    let code = 0
-    let weight = 512
-    let sample_at = valid_at + 25n
-    foreach bit 9 8 7 6 5 4 3 2 1 0
-      let level = -1
-      meas tran level find v(data$bit) at=$&sample_at
-      if level > 0.6
-        let code = code + weight
+  let pulse = 0
+  while pulse < pulses
+    let at = valid_times[pulse]
+    let code = codes[pulse]
+    if at > start
+      if abs(code - expected) <= 2
+        let first = at
+        break
       end
-      let weight = weight / 2
-    end
-    echo "release at $start: VALID $&pulse at $&valid_at s, code $&code"
-    if abs(code - expected) <= 2
-      let first = valid_at
-      break
     end
     let pulse = pulse + 1
   end
   if first < 0
-    echo "no valid code after the release at $start"
+    echo "no valid code after the release at $&start s"
     quit 1
   end
-  let wake = first * 1e6 - $start * 1e6
+  let wake = (first - start) * 1e6
+  echo "release at $&start s: first valid code after $&wake us"
   if wake > worst
     let worst = wake
   end
+  let index = index + 1
 end
 echo "first_code_us = $&worst"
 .endc

@@ -241,16 +241,9 @@ C {lab_pin.sym} 2080 470 0 1 {name=l163 sig_type=std_logic lab=gp}
 C {lab_pin.sym} 2040 500 0 0 {name=l164 sig_type=std_logic lab=d_x_b}
 C {lab_pin.sym} 2080 500 0 1 {name=l165 sig_type=std_logic lab=vdd}
 T {cross VG switch, matched injection} 1880 550 0 0 0.2 0.2 {}
-T {estimated wire loads, dropped once drawn} 3000 -420 0 0 0.25 0.25 {}
-C {parax_cap.sym} 3000 -300 0 0 {name=Cwb1p gnd=vss value=20f m=1}
 C {lab_pin.sym} 3000 -310 0 1 {name=l166 sig_type=std_logic lab=b1p}
-C {parax_cap.sym} 3100 -300 0 0 {name=Cwb2p gnd=vss value=20f m=1}
 C {lab_pin.sym} 3100 -310 0 1 {name=l167 sig_type=std_logic lab=b2p}
-C {parax_cap.sym} 3200 -300 0 0 {name=Cwt2p gnd=vss value=30f m=1}
 C {lab_pin.sym} 3200 -310 0 1 {name=l168 sig_type=std_logic lab=t2p}
-C {parax_cap.sym} 3300 -300 0 0 {name=Cwb1n gnd=vss value=20f m=1}
 C {lab_pin.sym} 3300 -310 0 1 {name=l169 sig_type=std_logic lab=b1n}
-C {parax_cap.sym} 3400 -300 0 0 {name=Cwb2n gnd=vss value=20f m=1}
 C {lab_pin.sym} 3400 -310 0 1 {name=l170 sig_type=std_logic lab=b2n}
-C {parax_cap.sym} 3500 -300 0 0 {name=Cwt2n gnd=vss value=30f m=1}
 C {lab_pin.sym} 3500 -310 0 1 {name=l171 sig_type=std_logic lab=t2n}

@@ -104,6 +104,86 @@ Second review
        synchronised to CLK.
      - wake bench, with a second release after CLK was stopped in mid-conversion
 
+Review of the first converter on transistors
+--------------------------------------------
+
+The converter as it first landed was read again with its netlists, benches and waveforms, and a few
+short block runs at ss_cold and ff_hot. Its cases continue the numbering of the plan's review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 10 30 32
+
+   * - Failing case
+     - Severity
+     - Resolution
+     - Covered by
+   * - 10: a failed measure could print a plausible figure (the loop bench's crossing frequency, the
+       comparator's integration time).
+     - a figure that means nothing
+     - Every measured value in the loop, comparator, sampler, startup and phases benches is preset
+       to a value it cannot take and checked; the bench prints no figure and quits on a miss.
+     - tests/test_benches.tcl runs each bench on a deck where the crossing or settling point cannot
+       be found and requires a failed run with no figure
+   * - 11: the N-side b2v switch leaks about 55 nA into the floating b2n at ff_hot, a DAC gain error
+       of about -0.13 %.
+     - costs margin
+     - Measured rather than changed. The dac bench's first step at ff_hot, with the leak in it, is
+       -0.05 % against the 0.3 % gain budget.
+     - dac bench, row dac_first_step at every corner; codes at ff_hot with the inputs at 0.9 of full
+       scale
+   * - 12: the mid-rail switches are worst near 0.60 V at ss_cold; the VG reset had 3.8 kOhm and
+       let 0.6 % of the previous state through.
+     - costs margin
+     - The storage switch is 1.0 kOhm and the reset 1.7 kOhm worst over 0.30 to 0.80 V at ss_cold
+       (the reset stays above 1 kOhm for the storage loop's phase margin, see the design failures).
+       The integrator comment is gone with the level it was in.
+     - row track_resistance (sampler, 0.30 to 0.80 V); row reset_residual of the feedback leaf; every
+       codes deck converts its second input right after a larger one of the other sign, full scale
+       in one of them
+   * - 13: the start-up bench loaded the bias with 0.1 pF instead of the OTA's 1.1 pF of mirror gates.
+     - a figure that is not the circuit's
+     - The bench loads ib with a diode copy of MB1 and the gates of the OTA's PMOS mirrors. Settling
+       stays below 0.1 us, because it is set by the injector's overshoot.
+     - row bias_startup at every corner
+   * - 14: Cf, the storage capacitors and their switches sat in a hand-written level that no
+       extraction sees.
+     - extracted rows leave out the VG
+     - They form the leaf cell feedback, drawn in Magic with its own sign-off. The VG route between
+       the sampler, the DAC and the leaf keeps its wire estimate in the core level.
+     - signoff/feedback.toml (DRC, LVS, reset_residual); the route stays in signoff/pending
+   * - 15: the comparator decided residues of about 0.5 mV wrongly inside the converter.
+     - costs margin
+     - The inputs were steady over the 5 ns after the strobe, and a replay of the saved inputs,
+       clock and supply decided correctly. The cause was ngspice's time-step control (trtol 7 at
+       reltol 1e-3), not the circuit, so the converter decks run with trtol 2.
+     - scripts/waveform.tcl keeps the comparator inputs and c_clk; codes at every corner
+   * - 16: the wake deck stopped with 'timestep too small' at ss_cold after the clock was stopped
+       through an ideal switch.
+     - the row had no value at ss_cold
+     - The clock is two pulse sources in series behind the same 50 Ohm, the first with a pulse count
+       and the second delayed to the restart, so nothing switches in the source.
+     - row wake_time at every corner
+   * - 17: one conversion deck cost 8.7 CPU-minutes and CI 365 CPU-minutes.
+     - CI cannot carry the rest
+     - Decks start in power-down from an initial state, convert two inputs back to back, use KLU,
+       a 2 ns step limit and a phase generator with RC delays, and save only the probed nodes. The
+       README gives the measured times.
+     - the README's CPU section, from a clean-clone run
+   * - 18: at ss_cold the codes read 4 LSB off.
+     - breaks codes at ss_cold
+     - Mostly the simulator (case 15). The OTA leaves about 1.7 mV on the VG after the first dump
+       at ss_cold, about 1 LSB, because it slews on 55 % of its typical bias (see the design
+       failures); the bias was kept after a larger one cost loop gain at ff_hot.
+     - codes at ss_cold
+   * - 19: ngspice lowercases the d_cosim path, so a clone under a path with capitals loaded no
+       sequencer and some decks hung.
+     - a first make fails or hangs
+     - Every deck loads the sequencer through a link in its run folder and stops when the link does
+       not resolve.
+     - tests/test_capitals.tcl copies the project under a path with capitals, runs a short deck with
+       the sequencer and runs it again with the sequencer missing
+
 Found during design
 -------------------
 

@@ -111,3 +111,54 @@ two sides. The VG and top-plate switches now open first on the early phase, and 
 switches follow on the late phase. With the DAC and an ideal integrator in a stand-alone testbench the
 first step then came within 0.05 mV of the ideal for either sign. Seen in the codes bench at tt and in a
 stand-alone run of the same deck with the residue read at every cycle.
+
+VG reset that loaded the OTA during offset storage
+--------------------------------------------------
+
+Resized to about 1 kOhm at ss_cold (12/0.3 um NMOS, 24/0.3 um PMOS), the VG reset switch cut the
+common-mode phase margin of the offset-storage connection from 69.1 to 58.1 degrees at tt and to
+58.2 at ff_hot. During storage the reset switch is all that isolates Cf and Cos from the OTA outputs,
+and at 0.23 kOhm (tt, 0.55 V) the outputs carry nearly the whole 9 pF. The reset is now 8/0.5 um and
+16/0.5 um (1.7 kOhm worst at ss_cold), which leaves 61.1 to 65.5 degrees with both layouts extracted.
+Seen in the loop bench at tt, ss_cold and ff_hot.
+
+No operating point with every switch open
+-----------------------------------------
+
+With the supplies at their values from time zero and PD high, every switch of the converter is open,
+and ngspice found no operating point: Newton, dynamic and true gmin stepping and source stepping all
+failed, and the run fell back to a transient operating point. The smallest failing case is two nodes
+held only by off transmission gates and joined by one cap_cmim, whose model puts a 55 mOhm resistor in
+series with the capacitor, so a node with a conductance of 18 S otherwise sees only picoamperes. The
+same pair without the capacitor converges. The conversion, wake, power and pd decks therefore start
+with `uic` from an initial state of the supplies, references, VG, outputs, CMFB node and the SR latch,
+and stay in power-down for the first 85 ns (300 ns in the wake deck). Seen in op runs of the whole
+converter and of the integrator and CMFB alone at tt.
+
+Wrong comparator decisions from the time-step control
+-----------------------------------------------------
+
+Inside the converter the comparator decided residues of +1.8 mV and +5.7 mV as negative at ss_cold,
+and -3.2 mV as positive at tt, while alone it resolves 0.1 mV. The differential and common-mode
+inputs were steady over the 5 ns after the strobe. Replayed from the saved waveforms (inputs, c_clk
+and vdd as sources, the SR latch state from the previous strobes), the comparator decided every one
+of them correctly. The cause was the simulator: with reltol 1e-3 and trtol 7 ngspice took 300 to
+400 ps steps through the StrongARM's integration and regeneration at ss_cold, and the small
+differential signal was lost in the truncation error. With trtol 2 every decision of the same
+conversion was right and the residues agreed with a reltol 1e-4 run within 0.2 mV. Seen in
+conversion decks at tt and ss_cold, with the probe that scripts/waveform.tcl keeps.
+
+Codes at ss_cold
+----------------
+
+The codes read 4 LSB off at ss_cold. Most of that was the simulator (see the entry above): with
+trtol 2 the input at 0.4497 V converts to 973 against an ideal 972 with the bias as drawn. The OTA is
+still the slowest part there. In a dump phase the VG jumps by 128 mV differential when C2 connects,
+and the OTA brings it back at about 16 mV/ns and then with a time constant of 3.8 ns, leaving about
+1.7 mV when C2 is disconnected, because the first stage slews on its cascode branch current into the
+2 pF Miller capacitor and the beta multiplier gives 55 % of its typical current. The phase generator
+also takes about 5 ns from the clock edge to the next phase's early switch at ss_cold. A bias
+resistor of 32 um instead of 40 um (1.56 times the current) left 0.03 mV on the VG in the dac
+bench, but cut the loop gain at ff_hot to 59.9 dB, and the conversion came out 974, so the bias was
+kept. Seen in conversion decks at ss_cold with the VG, the DAC bottom nodes and the OTA's first
+stage probed, in the dac bench at ss_cold, and in the loop bench at every corner.

@@ -32,18 +32,45 @@ proc conversion::read_inputs {path} {
     return $inputs
 }
 
-# the one "code = N" line of a run log
-proc conversion::parse_code {log} {
+# the "code K = N" lines of a run log, K from 1 to count
+proc conversion::parse_codes {log count} {
     variable bits
-    set found [regexp -all -inline -line {^code = (\S+)\s*$} $log]
-    if {[llength $found] != 2} {
-        error "expected one 'code = N' line, found [expr {[llength $found] / 2}]"
+    set codes {}
+    for {set number 1} {$number <= $count} {incr number} {
+        set found [regexp -all -inline -line "^code $number = (\\S+)\\s*\$" $log]
+        if {[llength $found] != 2} {
+            error "expected one 'code $number = N' line, found [expr {[llength $found] / 2}]"
+        }
+        set code [lindex $found 1]
+        if {![string is integer -strict $code] || $code < 0 || $code >= (1 << $bits)} {
+            error "code $number out of range: $code"
+        }
+        lappend codes $code
     }
-    set code [lindex $found 1]
-    if {![string is integer -strict $code] || $code < 0 || $code >= (1 << $bits)} {
-        error "code out of range: $code"
+    set all [llength [regexp -all -inline -line {^code [0-9]+ = } $log]]
+    if {$all != $count} {
+        error "found $all 'code K = N' lines for $count conversions"
     }
-    return $code
+    return $codes
+}
+
+# the decks' inputs: from both ends of the list in turn, so that every second conversion of a
+# deck follows a larger input of the other sign
+proc conversion::deck_groups {inputs size} {
+    set ordered {}
+    set low 0
+    set high [expr {[llength $inputs] - 1}]
+    while {$low <= $high} {
+        lappend ordered [lindex $inputs $high]
+        if {$low < $high} {lappend ordered [lindex $inputs $low]}
+        incr low
+        incr high -1
+    }
+    set groups {}
+    for {set index 0} {$index < [llength $ordered]} {incr index $size} {
+        lappend groups [lrange $ordered $index [expr {$index + $size - 1}]]
+    }
+    return $groups
 }
 
 proc conversion::worst_error {codes ideals} {
@@ -69,99 +96,81 @@ proc conversion::write_spiceinit {folder} {
     close $channel
 }
 
-# one conversion deck; header holds the corner, netlist the leaf cells, probes are saved to conversion.raw
-proc conversion::write_deck {path header netlist vin_diff {probes {}}} {
+# a run folder for benches/conversion.sp: corner header, leaf cells, inputs and probes
+proc conversion::prepare {folder header netlist vins {probes {}}} {
     variable root
-    set stdcells [file join $::env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]
-    set channel [open $path w]
-    puts $channel "* areto conversion of one DC input"
-    puts $channel ".include $header"
-    puts $channel ".include $netlist"
-    puts $channel ".include $stdcells"
-    foreach level {integrator core phases areto} {
-        puts $channel ".include [file join $root spice $level.spice]"
+    file mkdir $folder
+    write_spiceinit $folder
+    if {[llength $vins] < 1 || [llength $vins] > 4} {error "a deck converts one to four inputs"}
+    foreach {link target} [list header.inc $header cells.inc $netlist \
+                               sequencer.vvp [file join $root build rtl sequencer.vvp]] {
+        if {![file readable $target]} {error "missing $target"}
+        file delete [file join $folder $link]
+        file link -symbolic [file join $folder $link] [file normalize $target]
     }
-    puts $channel ".model sequencer_cosim d_cosim simulation=\"ivlng\" sim_args=\[\"[file join $root build rtl sequencer.vvp]\"\] delay=1p"
-    puts $channel ".param vin_diff=$vin_diff"
-    puts $channel ".include [file join $root benches fixture.inc]"
-    set saved [join [concat {v(valid)} [lmap bit {9 8 7 6 5 4 3 2 1 0} {format v(data%d) $bit}] $probes]]
-    set write [expr {[llength $probes] ? "write conversion.raw" : ""}]
-    puts $channel [string map [list @SAVED@ $saved @WRITE@ $write] {
-* reset released after the supply ramp, powered up throughout
-Vreset reset_source 0 pwl(0 0 100n 0 100.2n {vdd})
-Rreset reset_source rst_n 50
-Vpd pd_source 0 0
-Rpd pd_source pd 50
-Vrun clk_run 0 1
 
-.options method=gear reltol=1e-3
-.control
-set num_threads=1
-set xtrtol=7
-save @SAVED@
-tran 0.5n 2.1u
-@WRITE@
-let valid_at = -1
-meas tran valid_at when v(valid)=0.6 rise=1 td=200n
-if valid_at < 0
-  echo "no VALID pulse"
-  quit 1
-end
-let sample_at = valid_at + 25n
-let code = 0
-let weight = 512
-foreach bit 9 8 7 6 5 4 3 2 1 0
-  let level = -1
-  meas tran level find v(data$bit) at=$&sample_at
-  if level < -0.1
-    echo "no level on data$bit"
-    quit 1
-  end
-  if level > 0.6
-    let code = code + weight
-  end
-  let weight = weight / 2
-end
-echo "code = $&code"
-.endc
-.end}]
+    set deck [open [file join $root benches conversion.sp]]
+    set text [string map [list \$ROOT $root] [read $deck]]
+    close $deck
+    set channel [open [file join $folder conversion.sp] w]
+    puts -nonewline $channel $text
+    close $channel
+
+    set channel [open [file join $folder inputs.inc] w]
+    puts $channel "* inputs of this run"
+    set padded [lrange [concat $vins [lrepeat 4 [lindex $vins end]]] 0 3]
+    puts $channel ".param vin1=[lindex $padded 0] vin2=[lindex $padded 1] vin3=[lindex $padded 2] vin4=[lindex $padded 3]"
+    puts $channel ".csparam conversions=[llength $vins]"
+    close $channel
+
+    set channel [open [file join $folder probes.inc] w]
+    puts $channel "* probes of this run"
+    if {[llength $probes]} {
+        puts $channel ".control\nsave [join $probes]\nset write_raw\n.endc"
+    }
     close $channel
 }
 
-# runs every deck at once and returns their codes in order
-proc conversion::run_all {folder inputs header netlist} {
-    set pipes {}
+# runs every deck at once and returns the codes in the order of the inputs
+proc conversion::run_all {folder inputs header netlist {size 2}} {
+    set ::env(ROOT) $conversion::root
+    set runs {}
     set index 0
-    foreach vin_diff $inputs {
-        set run [file join $folder input$index]
-        file mkdir $run
-        write_spiceinit $run
-        write_deck [file join $run conversion.sp] $header $netlist $vin_diff
-        lappend pipes [list $run [open "|sh -c {cd $run && exec ngspice -b conversion.sp > run.log 2>&1}" r]]
+    foreach group [deck_groups $inputs $size] {
+        set run [file join $folder deck$index]
+        prepare $run $header $netlist $group
+        lappend runs [list $run $group [open "|sh -c {cd $run && exec ngspice -b conversion.sp > run.log 2>&1}" r]]
         incr index
     }
 
-    set codes {}
+    array set found {}
     set failed {}
-    foreach item $pipes {
-        lassign $item run pipe
+    foreach item $runs {
+        lassign $item run group pipe
         if {[catch {close $pipe} message]} {
             lappend failed "[file tail $run]: ngspice failed ($message)"
-            lappend codes {}
             continue
         }
         set channel [open [file join $run run.log]]
         set log [read $channel]
         close $channel
-        if {[catch {parse_code $log} code]} {
-            lappend failed "[file tail $run]: $code"
-            lappend codes {}
-        } else {
-            lappend codes $code
+        if {[catch {check_log $log} message] || [catch {parse_codes $log [llength $group]} message]} {
+            lappend failed "[file tail $run]: $message"
+            continue
+        }
+        foreach vin_diff $group code $message {
+            set found($vin_diff) $code
         }
     }
     if {[llength $failed]} {
         error [join $failed \n]
     }
-    return $codes
+    return [lmap vin_diff $inputs {set found($vin_diff)}]
+}
+
+# a run whose operating point fell back to a transient one starts with its latches undefined
+proc conversion::check_log {log} {
+    if {[regexp -line {^.*(Transient op started|Warning: mismatched XSPICE/co-simulator).*$} $log line]} {
+        error "log says: [string trim $line]"
+    }
 }

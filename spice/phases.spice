@@ -7,6 +7,18 @@ xmid y_n x_b vdd vss sg13g2_inv_1
 xneg y_b y_n vdd vss sg13g2_inv_4
 .ends
 
+* RC delay stage
+* An inverter drives a poly resistor into a MIM capacitor and a second inverter squares the ramp
+* up. It replaces chains of kit delay cells, whose slow inner nodes cost time points at every
+* clock edge. With 0.5 um rppd and a 6.3 um square cap_cmim (about 60 fF), 19 um (10 kOhm) gives
+* 0.64 ns at tt, 0.50 ns at ff_hot and 0.94 ns at ss_cold.
+.subckt rcdelay y a vdd vss length=19u
+xin ramp_in a vdd vss sg13g2_inv_1
+xr ramp_in ramp vss rppd w=0.5u l={length} b=0 m=1
+xc ramp vss cap_cmim w=6.3u l=6.3u m=1
+xout y ramp vdd vss sg13g2_inv_1
+.ends
+
 .subckt phases clk_in pd rst_n q q_b
 + rst1 trk1 xf1 stb1 c1r1 sha1 rst2 trk2 xf2 dmp2 dmx2 shb2 shr2
 + d_pre d_pre_b d_t2v d_t2v_b d_b2v d_b2v_b d_sh d_sh_b d_in d_in_b d_x d_x_b d_b1v d_b1v_b
@@ -35,32 +47,21 @@ xset2 p2_set gclk pd_sync fb1 vdd vss sg13g2_nor3_1
 xbuf1e p1e p1_set vdd vss sg13g2_buf_4
 xbuf2e p2e p2_set vdd vss sg13g2_buf_4
 
-* late phases, about 1 ns behind the early ones
-* Two sd3 and one sd1 give 0.94 ns at tt, 0.77 ns at ff_hot and 1.27 ns at ss_cold.
-xlate1a p1_d1 p1e vdd vss sg13g2_dlygate4sd3_1
-xlate1b p1_d2 p1_d1 vdd vss sg13g2_dlygate4sd3_1
-xlate1c p1_d3 p1_d2 vdd vss sg13g2_dlygate4sd1_1
-xbuf1 p1 p1_d3 vdd vss sg13g2_buf_4
-xlate2a p2_d1 p2e vdd vss sg13g2_dlygate4sd3_1
-xlate2b p2_d2 p2_d1 vdd vss sg13g2_dlygate4sd3_1
-xlate2c p2_d3 p2_d2 vdd vss sg13g2_dlygate4sd1_1
-xbuf2 p2 p2_d3 vdd vss sg13g2_buf_4
+* late phases, about 0.9 ns behind the early ones
+xlate1 p1_d p1e vdd vss rcdelay length=26.6u
+xbuf1 p1 p1_d vdd vss sg13g2_buf_4
+xlate2 p2_d p2e vdd vss rcdelay length=26.6u
+xbuf2 p2 p2_d vdd vss sg13g2_buf_4
 
 * non-overlap gap, from each late phase back to the other phase's set gate
-* Three sd3 and one sd1 give a gap of 1.12 ns at ff_hot, 1.35 ns at tt and 1.83 ns at ss_cold.
-xgap1a fb1_d1 p1 vdd vss sg13g2_dlygate4sd3_1
-xgap1b fb1_d2 fb1_d1 vdd vss sg13g2_dlygate4sd3_1
-xgap1c fb1_d3 fb1_d2 vdd vss sg13g2_dlygate4sd3_1
-xgap1d fb1 fb1_d3 vdd vss sg13g2_dlygate4sd1_1
-xgap2a fb2_d1 p2 vdd vss sg13g2_dlygate4sd3_1
-xgap2b fb2_d2 fb2_d1 vdd vss sg13g2_dlygate4sd3_1
-xgap2c fb2_d3 fb2_d2 vdd vss sg13g2_dlygate4sd3_1
-xgap2d fb2 fb2_d3 vdd vss sg13g2_dlygate4sd1_1
+* 24 kOhm keeps the gap above 1 ns at ff_hot (1.23 ns there).
+xgap1 fb1 p1 vdd vss rcdelay length=46u
+xgap2 fb2 p2 vdd vss rcdelay length=46u
 
 * sequencer clock
 * It follows the late phi1 through 0.4 ns, so every enable moves after the late phase it
 * gates has fallen. The sequencer's clock tree and flops only add to that margin.
-xseqd seq_d p1 vdd vss sg13g2_dlygate4sd3_1
+xseqd seq_d p1 vdd vss rcdelay length=9.4u
 xseqb seq_clk seq_d vdd vss sg13g2_buf_2
 
 * dac drives

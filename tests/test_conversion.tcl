@@ -41,12 +41,21 @@ expect "worst, below ideal" [conversion::worst_error {100 7} {103 7}] 3
 expect_error "worst, lengths differ" {conversion::worst_error {1 2} {1}}
 
 # run logs
-expect "code from a log" [conversion::parse_code [slurp [file join $cases run_log_good.txt]]] 695
-expect_error "log without a code" {conversion::parse_code [slurp [file join $cases run_log_no_code.txt]]}
-expect_error "two codes" {conversion::parse_code "code = 3\ncode = 4\n"}
-expect_error "code not a number" {conversion::parse_code "code = 1e3x\n"}
-expect_error "code above range" {conversion::parse_code "code = 1024\n"}
-expect_error "code below range" {conversion::parse_code "code = -1\n"}
+expect "codes from a log" [conversion::parse_codes [slurp [file join $cases run_log_good.txt]] 2] {975 470}
+expect_error "log without the second code" {conversion::parse_codes [slurp [file join $cases run_log_no_code.txt]] 2}
+expect_error "more codes than conversions" {conversion::parse_codes "code 1 = 3\ncode 2 = 4\n" 1}
+expect_error "one code twice" {conversion::parse_codes "code 1 = 3\ncode 1 = 4\n" 1}
+expect_error "code not a number" {conversion::parse_codes "code 1 = 1e3x\n" 1}
+expect_error "code above range" {conversion::parse_codes "code 1 = 1024\n" 1}
+expect_error "code below range" {conversion::parse_codes "code 1 = -1\n" 1}
+expect "clean log" [conversion::check_log [slurp [file join $cases run_log_good.txt]]] {}
+expect_error "transient operating point" {conversion::check_log [slurp [file join $cases run_log_transient_op.txt]]}
+expect_error "sequencer not loaded" {conversion::check_log "Instance: aseq   Message: Warning: mismatched XSPICE/co-simulator input counts: 3/0.\n"}
+
+# decks take inputs from both ends, so a second conversion follows a larger one of the other sign
+expect "deck groups of two" [conversion::deck_groups {-0.4 -0.2 0.1 0.3} 2] {{0.3 -0.4} {0.1 -0.2}}
+expect "deck groups of four" [conversion::deck_groups {-0.4 -0.2 0.1 0.3 0.45} 4] {{0.45 -0.4 0.3 -0.2} 0.1}
+expect "odd count" [conversion::deck_groups {1 2 3} 2] {{3 1} 2}
 
 # input lists
 expect "eight inputs" [llength [conversion::read_inputs [file join $cases eight_inputs.txt]]] 8
