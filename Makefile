@@ -10,7 +10,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 MAGICRC  := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 LAYOUTS  := $(patsubst layout/%.tcl,build/layout/%.gds,$(filter-out layout/common.tcl,$(wildcard layout/*.tcl)))
 
-.PHONY: all netlist rtl layout layout-png test plot clean
+.PHONY: all netlist rtl layout layout-png test plot crossings clean
 .DELETE_ON_ERROR:
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
@@ -38,6 +38,10 @@ build/layout/%.gds: layout/%.tcl layout/common.tcl layout/ota_extblock.py
 	@rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null
 	@test -s $@ || { echo "$< wrote no $@"; exit 1; }
+
+# each block's shortest bench at the crossings of the ranges, outside CI (doc/crossings.rst)
+crossings: netlist rtl layout
+	tclsh scripts/crossings.tcl
 
 # doc/*_layout.png from the GDS
 layout-png: layout

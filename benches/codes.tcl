@@ -1,4 +1,4 @@
-# eight DC inputs through the whole converter, two back to back in each deck, the decks side by side
+# eight DC inputs through the whole converter, four back to back in each deck, the two decks side by side
 source [file join [file dirname [info script]] .. scripts conversion.tcl]
 
 set inputs [conversion::read_inputs [file join $conversion::root tests cases eight_inputs.txt]]

@@ -17,10 +17,13 @@ Vcm vcm_source 0 pwl(0 0 50n {vcm})
 Rcm vcm_source vcm 20
 Ccm vcm 0 1n
 
-* zero differential input
-Vinp vinp_source 0 pwl(0 0 50n {vcm})
+* zero differential input for A, FS/4 for B
+* B's transferred input is the reference for its DAC step, since Cf scales both alike and only
+* the ratio of the DAC step to the sampled input sets the converter's gain.
+.param input_b = {(vrefp - vrefn) / 4}
+Vinp vinp_source 0 pwl(0 0 50n {vcm} 400n {vcm} 410n {vcm + input_b / 2})
 Rinp vinp_source vinp 50
-Vinn vinn_source 0 pwl(0 0 50n {vcm})
+Vinn vinn_source 0 pwl(0 0 50n {vcm} 400n {vcm} 410n {vcm - input_b / 2})
 Rinn vinn_source vinn 50
 
 * phases, 50 ns cycles, late phases 1 ns behind the early ones, 1.5 ns non-overlap
@@ -139,7 +142,13 @@ if step_hi * step_lo >= 0
   quit 1
 end
 let first_step = (abs(step_hi) + abs(step_lo)) / 2
-let first_step_error = (first_step / ideal_step - 1) * 100
+let input_gain = (out_b0 - out_a0) / ideal_step
+if input_gain < 0.8 | input_gain > 1.2
+  echo "B's sampled input reached the output with gain $&input_gain, so the transfer did not run as written"
+  quit 1
+end
+let first_step_error = (first_step / (ideal_step * input_gain) - 1) * 100
+let input_gain_pct = (input_gain - 1) * 100
 if abs(first_step_error) > 20
   echo "first step $&first_step V is far from FS/4, so the sequence did not run as written"
   quit 1
@@ -189,6 +198,7 @@ echo "alpha_n_pct = $&alpha_n_pct"
 echo "alpha_pct = $&alpha_pct"
 echo "alpha_step_pct = $&alpha_step"
 echo "first_step_error_pct = $&first_step_error"
+echo "input_gain_error_pct = $&input_gain_pct"
 echo "residue_offset_mv = $&residue_offset"
 echo "cb1_p_ff = $&cb1_p"
 echo "cb1_n_ff = $&cb1_n"

@@ -40,24 +40,24 @@ C {lab_pin.sym} 1240 0 0 0 {name=p24 lab=ib}
 C {lab_pin.sym} 1280 -30 0 1 {name=p25 lab=vdd}
 C {lab_pin.sym} 1280 0 0 1 {name=p26 lab=vdd}
 T {one unit into the cascode diode} 1320 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1680 0 0 0 {name=MB5 l=2u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1680 0 0 0 {name=MB5 l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1700 -30 0 1 {name=p27 lab=vcn}
 C {lab_pin.sym} 1660 0 0 0 {name=p28 lab=vcn}
 C {lab_pin.sym} 1700 30 0 1 {name=p29 lab=vss}
 C {lab_pin.sym} 1700 0 0 1 {name=p30 lab=vss}
-T {narrow diode puts the NMOS cascode gate a Vdsat above the sinks} 1740 -60 0 0 0.2 0.2 {}
+T {narrow diode puts the NMOS cascode gate a Vdsat above the sinks, 2 um wide for the L = 1 um cascode so that M8 stays saturated at ss_cold and M7 at ff_hot_low} 1740 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2100 0 0 0 {name=MB6 l=2u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2120 -30 0 1 {name=p31 lab=vcp}
 C {lab_pin.sym} 2080 0 0 0 {name=p32 lab=vbn}
 C {lab_pin.sym} 2120 30 0 1 {name=p33 lab=vss}
 C {lab_pin.sym} 2120 0 0 1 {name=p34 lab=vss}
 T {one unit out of the PMOS cascode diode} 2160 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 220 0 0 {name=MB7 l=1u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 220 0 0 {name=MB7 l=1u w=0.7u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 250 0 1 {name=p35 lab=vcp}
 C {lab_pin.sym} -20 220 0 0 {name=p36 lab=vcp}
 C {lab_pin.sym} 20 190 0 1 {name=p37 lab=vdd}
 C {lab_pin.sym} 20 220 0 1 {name=p38 lab=vdd}
-T {narrow diode puts the PMOS cascode gate a Vdsat below the sources} 60 160 0 0 0.2 0.2 {}
+T {narrow diode puts the PMOS cascode gate a Vdsat below the sources, 0.7 um wide because at 0.5 um the gate fell to 0.09 V at 85 C and 1.08 V, MB6 went into triode and M4 lost its Vdsat} 60 160 0 0 0.2 0.2 {}
 T {input pair and tail} 0 550 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 640 0 0 {name=M1A l=0.5u w=40u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 610 0 1 {name=p39 lab=fa}
@@ -101,12 +101,12 @@ C {lab_pin.sym} 400 1060 0 0 {name=p64 lab=vcp}
 C {lab_pin.sym} 440 1030 0 1 {name=p65 lab=fa}
 C {lab_pin.sym} 440 1060 0 1 {name=p66 lab=vdd}
 T {PMOS cascode, 60 uA, L = 0.5 um for ro} 480 1000 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 840 1060 0 0 {name=M7A l=0.5u w=24u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 840 1060 0 0 {name=M7A l=1u w=48u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 860 1030 0 1 {name=p67 lab=o1a}
 C {lab_pin.sym} 820 1060 0 0 {name=p68 lab=vcn}
 C {lab_pin.sym} 860 1090 0 1 {name=p69 lab=na}
 C {lab_pin.sym} 860 1060 0 1 {name=p70 lab=vss}
-T {NMOS cascode, 60 uA, L = 0.5 um for ro} 900 1000 0 0 0.2 0.2 {}
+T {NMOS cascode, 60 uA, L = 1 um for gm*ro at the thin ff_hot_low headroom, off the signal path so the larger gate costs little phase} 900 1000 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1260 1060 0 0 {name=M8A l=2u w=48u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1280 1030 0 1 {name=p71 lab=na}
 C {lab_pin.sym} 1240 1060 0 0 {name=p72 lab=vbn}
@@ -123,7 +123,7 @@ C {lab_pin.sym} 2120 1090 0 1 {name=p79 lab=o1b}
 C {lab_pin.sym} 2080 1060 0 0 {name=p80 lab=vcp}
 C {lab_pin.sym} 2120 1030 0 1 {name=p81 lab=fb}
 C {lab_pin.sym} 2120 1060 0 1 {name=p82 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1280 0 0 {name=M7B l=0.5u w=24u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1280 0 0 {name=M7B l=1u w=48u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1250 0 1 {name=p83 lab=o1b}
 C {lab_pin.sym} -20 1280 0 0 {name=p84 lab=vcn}
 C {lab_pin.sym} 20 1310 0 1 {name=p85 lab=nb}

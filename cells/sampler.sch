@@ -161,3 +161,8 @@ C {parax_cap.sym} 3200 -300 0 0 {name=Cwbsn gnd=vss value=20f m=1}
 C {lab_pin.sym} 3200 -310 0 1 {name=l106 sig_type=std_logic lab=bsn}
 C {parax_cap.sym} 3300 -300 0 0 {name=Cwtsn gnd=vss value=30f m=1}
 C {lab_pin.sym} 3300 -310 0 1 {name=l107 sig_type=std_logic lab=tsn}
+T {plate-to-plate fringe of the eight Cs units, 2.7 fF each as the drawn DAC's units extract} 3400 -420 0 0 0.25 0.25 {}
+C {parax_cap.sym} 3400 -300 0 0 {name=Cwfsp gnd=tsp value=21.6f m=1}
+C {lab_pin.sym} 3400 -310 0 1 {name=l108 sig_type=std_logic lab=bsp}
+C {parax_cap.sym} 3500 -300 0 0 {name=Cwfsn gnd=tsn value=21.6f m=1}
+C {lab_pin.sym} 3500 -310 0 1 {name=l109 sig_type=std_logic lab=bsn}

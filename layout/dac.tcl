@@ -153,7 +153,7 @@ set gates    [dict create $tg_n {-0.34 0.34} $tg_p {-0.34 0.34} \
     $sh_n {0} $sh_p {0} $pre_n {0} $pre_p {0}]
 
 # middle channel: drain and source nets, Metal3
-set channel_y {gn 5.7 gp 6.6 vcm 7.5 t2 8.4 b2 9.3 b1 10.2 vref 11.1}
+set channel_y {gn 5.7 gp 6.6 t2 7.5 vcm 8.4 b2 9.3 b1 10.2 vref 11.1}
 # gate channels: NMOS gates below the NMOS row, PMOS gates above the PMOS row
 set nmos_gate_y {d_in -7.9 d_x -8.8 d_t2v -9.7 d_sh -10.6 d_b2v -11.5 d_b1v -12.4 d_pre -13.3}
 set pmos_gate_y {d_in_b 25.2 d_x_b 26.1 d_t2v_b 27.0 d_sh_b 27.9 d_b2v_b 28.8 d_b1v_b 29.7 d_pre_b 30.6}

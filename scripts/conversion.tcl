@@ -132,7 +132,7 @@ proc conversion::prepare {folder header netlist vins {probes {}}} {
 }
 
 # runs every deck at once and returns the codes in the order of the inputs
-proc conversion::run_all {folder inputs header netlist {size 2}} {
+proc conversion::run_all {folder inputs header netlist {size 4}} {
     set ::env(ROOT) $conversion::root
     set runs {}
     set index 0
