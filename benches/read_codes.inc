@@ -5,6 +5,14 @@ let half = v(vdd)[0] / 2
 let valid_times = vector(20) * 0 - 1
 let codes = vector(20) * 0 - 1
 let pulses = 0
+
+* The last rise bounds the loop, because a measure past it would fail and void the run.
+let last_at = -1
+meas tran last_at when v(valid)=$&half rise=last
+if last_at < 0
+  echo "no VALID pulse"
+  quit 1
+end
 while pulses < 20
   let pulse = pulses + 1
   let valid_at = -1
@@ -31,5 +39,8 @@ while pulses < 20
   let codes[pulses] = code
   let pulses = pulse
   echo "VALID $&pulses at $&valid_at s, code $&code"
+  if valid_at > last_at - 1n
+    break
+  end
 end
 .endc

@@ -13,7 +13,9 @@
 
 * With trtol 7 ngspice stepped through the comparator's regeneration in 300 ps steps and decided
 * residues of several mV wrongly at ss_cold. trtol 2 kept every decision right at reltol 1e-3.
-.options method=gear reltol=1e-3 klu
+* rshunt gives every node 10 GOhm to ground. Without it a codes deck stopped with 'timestep too small'
+* at ss_cold in the second conversion; the leak moves the VG by about 0.01 LSB in a conversion.
+.options method=gear reltol=1e-3 klu rshunt=1e10
 .control
 set num_threads=1
 set xtrtol=2

@@ -196,10 +196,10 @@ C {sg13g2_pr/cap_cmim.sym} 840 2340 0 0 {name=CCA model=cap_cmim w=36.5e-6 l=36.
 C {lab_pin.sym} 840 2310 0 1 {name=p131 lab=za}
 C {lab_pin.sym} 840 2370 0 1 {name=p132 lab=outp}
 T {Cc 2 pF, set by the frozen and strobe noise budget} 900 2280 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1260 2340 0 0 {name=RZA w=1e-6 l=3.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1260 2340 0 0 {name=RZA w=1e-6 l=5.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1260 2310 0 1 {name=p133 lab=za}
 C {lab_pin.sym} 1260 2370 0 1 {name=p134 lab=o1a}
-T {nulling resistor, 1 kOhm, puts the zero near the output pole} 1320 2280 0 0 0.2 0.2 {}
+T {nulling resistor, about 1.5 kOhm. At 1 kOhm the zero sat too high at ss_cold, where gm5 falls with the bias, and the DAC step overshot by 0.5 %} 1320 2280 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1680 2340 0 0 {name=M5B l=0.13u w=28u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1700 2310 0 1 {name=p135 lab=outn}
 C {lab_pin.sym} 1660 2340 0 0 {name=p136 lab=o1b}
@@ -213,7 +213,7 @@ C {lab_pin.sym} 2120 2340 0 1 {name=p142 lab=vdd}
 C {sg13g2_pr/cap_cmim.sym} 0 2560 0 0 {name=CCB model=cap_cmim w=36.5e-6 l=36.5e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 2530 0 1 {name=p143 lab=zb}
 C {lab_pin.sym} 0 2590 0 1 {name=p144 lab=outn}
-C {sg13g2_pr/rppd.sym} 420 2560 0 0 {name=RZB w=1e-6 l=3.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 420 2560 0 0 {name=RZB w=1e-6 l=5.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 420 2530 0 1 {name=p145 lab=zb}
 C {lab_pin.sym} 420 2590 0 1 {name=p146 lab=o1b}
 T {power-down} 0 2890 0 0 0.3 0.3 {}

@@ -128,8 +128,8 @@ short block runs at ss_cold and ff_hot. Its cases continue the numbering of the 
    * - 11: the N-side b2v switch leaks about 55 nA into the floating b2n at ff_hot, a DAC gain error
        of about -0.13 %.
      - costs margin
-     - Measured rather than changed. The dac bench's first step at ff_hot, with the leak in it, is
-       -0.05 % against the 0.3 % gain budget.
+     - Measured rather than changed. The dac bench's first step at ff_hot, against the sampled
+       input and with the leak in it, is +0.19 % against the 0.3 % gain budget.
      - dac bench, row dac_first_step at every corner; codes at ff_hot with the inputs at 0.9 of full
        scale
    * - 12: the mid-rail switches are worst near 0.60 V at ss_cold; the VG reset had 3.8 kOhm and
@@ -138,9 +138,9 @@ short block runs at ss_cold and ff_hot. Its cases continue the numbering of the 
      - The storage switch is 1.0 kOhm and the reset 1.7 kOhm worst over 0.30 to 0.80 V at ss_cold
        (the reset stays above 1 kOhm for the storage loop's phase margin, see the design failures).
        The integrator comment is gone with the level it was in.
-     - row track_resistance (sampler, 0.30 to 0.80 V); row reset_residual of the feedback leaf; every
-       codes deck converts its second input right after a larger one of the other sign, full scale
-       in one of them
+     - row track_resistance (sampler, 0.30 to 0.80 V); row reset_residual of the feedback leaf; in each
+       codes deck every input after the first follows a larger one of the other sign, and the first
+       deck converts -0.4497 V right after 0.4497 V
    * - 13: the start-up bench loaded the bias with 0.1 pF instead of the OTA's 1.1 pF of mirror gates.
      - a figure that is not the circuit's
      - The bench loads ib with a diode copy of MB1 and the gates of the OTA's PMOS mirrors. Settling
@@ -166,7 +166,7 @@ short block runs at ss_cold and ff_hot. Its cases continue the numbering of the 
      - row wake_time at every corner
    * - 17: one conversion deck cost 8.7 CPU-minutes and CI 365 CPU-minutes.
      - CI cannot carry the rest
-     - Decks start in power-down from an initial state, convert two inputs back to back, use KLU,
+     - Decks start in power-down from an initial state, convert four inputs back to back, use KLU,
        a 2 ns step limit and a phase generator with RC delays, and save only the probed nodes. The
        README gives the measured times.
      - the README's CPU section, from a clean-clone run

@@ -162,3 +162,64 @@ resistor of 32 um instead of 40 um (1.56 times the current) left 0.03 mV on the 
 bench, but cut the loop gain at ff_hot to 59.9 dB, and the conversion came out 974, so the bias was
 kept. Seen in conversion decks at ss_cold with the VG, the DAC bottom nodes and the OTA's first
 stage probed, in the dac bench at ss_cold, and in the loop bench at every corner.
+
+Converter gain from a drawn DAC against an undrawn Cs
+-----------------------------------------------------
+
+With the DAC, the OTA and the feedback leaf extracted, the codes at tt read 4 LSB off at both ends of
+the range (968 against 972 at 0.4497 V, 55 against 51 at -0.4497 V), a gain error of about -0.9 %. Each
+drawn cap_cmim unit extracts about 2.7 fF of plate-to-plate fringe beyond the kit's model (10.7 fF
+between b2 and t2 over C2's four units), and the t2 and b2 tracks of the switch channel ran side by side
+for another 2.7 fF. C2 thus came out 0.45 % larger while the undrawn Cs kept the model's value. The
+dac bench hid this at first, because it compared the first step with FS/4 at the output, which also
+carries the extracted coupling of Cf to its outputs (42 fF from gp to outp). Cf scales the sampled
+input and the DAC alike, so it does not set the converter's gain. The channel now puts vcm between t2
+and b2, the sampler carries the fringe of its eight units (21.6 fF per side) as an estimate until it
+is drawn, and the dac bench measures the first step against a sampled input of FS/4. The codes at tt
+then read at most 2 LSB off. Seen in `signoff sim signoff/areto.toml codes --corner tt` and in the dac
+bench at tt with each of the DAC and the feedback leaf extracted alone.
+
+OTA gain at 85 C and 1.08 V
+---------------------------
+
+At the crossings of 85 C with 1.08 V the integrator's loop gain fell to 58.5 dB (ss, wcs) and 58.0 dB
+(ff, bcs), and the OTA's own gain to 65.6 dB. The narrow diode MB7 needed about 0.99 V, so the PMOS
+cascode gate fell to 0.09 V, its sink MB6 went into triode and the cascode M4 lost its saturation
+margin. At ff the bias cell gives about 38 % more current and the output stage's gate level is low, so
+the NMOS cascode M7 also sat at the edge of saturation. MB7 is now 0.7 um wide, M7A and M7B are 48/1 um
+and the NMOS cascode diode MB5 is 2 um wide. The same crossings then gave 60.8 dB and 61.9 dB for the
+loop and 68.9 dB for the OTA, with the three corners still met. Seen in `make crossings` (loop and
+ota_block) and in the loop bench at tt, ss_cold and ff_hot.
+
+First DAC step at ss_cold
+-------------------------
+
+The first DAC step read 0.43 % too large against the sampled input at ss_cold, over the 0.3 % gain
+budget. The first suspect, the channel charge of the 10/0.13 um precharge switch, leaves C2's P-side
+bottom plate 3.6 mV above VREFP at tt, but it cancels in the mean of the two step polarities: in the
+share with C2's top at VCM the b2 charge goes into the step, and in the share with C2 on the VG the
+top-plate charge, frozen before the precharge opens, goes in instead. Shrinking the switch to 1 um
+moved the two steps by 0.38 % each in opposite directions and the mean by 0.01 %. With the OTA replaced
+by an ideal amplifier the same bench read +0.105 % at tt, +0.015 % at ss_cold and +0.115 % at ff_hot,
+so the DAC meets its budget and the excess comes from the integrator. The precharge injection shows up
+only as a polarity asymmetry (alpha_step_pct about 0.2 %), which the offset bench counts.
+
+In the integrator the step drives about 110 mV onto the OTA input. The pair collapses one fold node,
+and the second stage cuts off on the rising side. The recovery overshot, and 1 ns before the end of the
+dump phase the output was still on the far side of its final value. The nulling resistor was about
+1 kOhm, and at ss_cold gm5 falls with the bias current, so the zero sat too high to damp that recovery.
+RZA and RZB are now 5.4 um long (about 1.47 kOhm), which changes no current and no loop gain. The first
+step then read +0.28 %, +0.22 % and +0.22 % at tt, ss_cold and ff_hot, the phase margin rose by about
+10 degrees at every corner, and the common-mode phase margin at ff, 1.32 V and -40 C rose from 57.5 to
+65.0 degrees. More current in the fold branches and the output stage would cure the slew itself, but
+costs loop gain at ff and 85 C with 1.08 V, which has 0.75 dB of margin. Seen in the dac bench at the
+three corners, in copies of its deck with the switch resized, with an ideal OTA and with the OTA
+variants, and in the loop bench at the three corners and the four crossings.
+
+Power bench voided by its last measure
+--------------------------------------
+
+The code-reading lines measured VALID rise after rise until a measure failed. signoff counts a failed
+measure as a failed run, so the power bench gave no figure although it had printed one. The loop is
+now bounded by the time of the last rise, measured first. Seen in `signoff sim signoff/areto.toml power
+--corner tt`.

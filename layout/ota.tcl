@@ -21,7 +21,7 @@ array set size {
     MN4 {nmos 1 0.13 1}
 }
 set miller {36.5 36.5}
-set nulling {1 3.6}
+set nulling {1 5.4}
 
 # drain, gate, source
 array set pins {
