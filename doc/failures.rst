@@ -223,3 +223,13 @@ The code-reading lines measured VALID rise after rise until a measure failed. si
 measure as a failed run, so the power bench gave no figure although it had printed one. The loop is
 now bounded by the time of the last rise, measured first. Seen in `signoff sim signoff/areto.toml power
 --corner tt`.
+
+Time step too small at ss_cold
+------------------------------
+
+A codes deck at ss_cold stopped with 'timestep too small' at 2.318 us, in the cycles of its second
+conversion, and ngspice recorded no cause. A copy of the deck with ten times the Newton iterations per
+time point (itl4 100) stopped at the same time point. With rshunt 1e10, which gives every node
+10 GOhm to ground, the same deck ran through it. The conversion, wake and power decks now set it. The
+leak moves the VG by about 0.01 LSB over a conversion. Seen in copies of the deck with the extracted
+cells of a `signoff sim signoff/areto.toml codes --corner ss_cold` run.
