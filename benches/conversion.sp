@@ -13,16 +13,18 @@
 
 * With trtol 7 ngspice stepped through the comparator's regeneration in 300 ps steps and decided
 * residues of several mV wrongly at ss_cold. trtol 2 kept every decision right at reltol 1e-3.
-* rshunt gives every node 10 GOhm to ground. Without it a codes deck stopped with 'timestep too small'
-* at ss_cold in the second conversion; the leak moves the VG by about 0.01 LSB in a conversion.
-.options method=gear reltol=1e-3 klu rshunt=1e10
+* Two decks stopped with 'timestep too small' a few ns after a clock edge, one at ss_cold at reltol
+* 1e-3 (rshunt ran it through) and one at tt with rshunt (reltol 3e-4 or a 1 ns TMAX ran it through),
+* so the decks take all three. rshunt gives every node 10 GOhm to ground, which moves the VG by
+* about 0.01 LSB in a conversion.
+.options method=gear reltol=3e-4 klu rshunt=1e10
 .include probes.inc
 .control
 set num_threads=1
 set xtrtol=2
 save v(vdd) v(valid) v(data9) v(data8) v(data7) v(data6) v(data5) v(data4) v(data3) v(data2) v(data1) v(data0)
 let stop = 1.85u + (conversions - 1) * 1u
-tran 2n $&stop uic
+tran 1n $&stop uic
 if $?write_raw
   write conversion.raw
 end

@@ -172,10 +172,14 @@ short block runs at ss_cold and ff_hot. Its cases continue the numbering of the 
      - the README's CPU section, from a clean-clone run
    * - 18: at ss_cold the codes read 4 LSB off.
      - breaks codes at ss_cold
-     - Mostly the simulator (case 15). The OTA leaves about 1.7 mV on the VG after the first dump
-       at ss_cold, about 1 LSB, because it slews on 55 % of its typical bias (see the design
-       failures); the bias was kept after a larger one cost loop gain at ff_hot.
-     - codes at ss_cold
+     - Partly the simulator (case 15). The rest is the integrator: a DAC step collapses one fold
+       node of the OTA, and with the bias at 55 % the recovery overshot past the end of the dump
+       phase, so the first step read 0.43 % large. A longer nulling resistor (about 1.47 kOhm)
+       damps the recovery without changing any current; the bias was kept after a larger one cost
+       loop gain at ff_hot. Still open: a negative input after a positive one read up to 4 LSB high
+       at ss_cold before that change.
+     - row dac_first_step at every corner (against the sampled input); codes at ss_cold, listed in
+       signoff/pending while it misses
    * - 19: ngspice lowercases the d_cosim path, so a clone under a path with capitals loaded no
        sequencer and some decks hung.
      - a first make fails or hangs

@@ -230,6 +230,11 @@ Time step too small at ss_cold
 A codes deck at ss_cold stopped with 'timestep too small' at 2.318 us, in the cycles of its second
 conversion, and ngspice recorded no cause. A copy of the deck with ten times the Newton iterations per
 time point (itl4 100) stopped at the same time point. With rshunt 1e10, which gives every node
-10 GOhm to ground, the same deck ran through it. The conversion, wake and power decks now set it. The
-leak moves the VG by about 0.01 LSB over a conversion. Seen in copies of the deck with the extracted
-cells of a `signoff sim signoff/areto.toml codes --corner ss_cold` run.
+10 GOhm to ground, the same deck ran through it, and the conversion, wake and power decks set it. The
+leak moves the VG by about 0.01 LSB over a conversion. In the next CI run the first tt deck stopped the
+same way at 1.465 us, about 5 ns after a clock edge, with rshunt set. Copies of that deck with reltol
+3e-4 or with a 1 ns TMAX ran through it, so the conversion decks now take both, at about a third more
+CPU time. ngspice names no node for these stops, so a setting that runs through one failing point
+is no proof for the others; the CI run of the codes bench at the three corners is the check. Seen in
+copies of the decks with the extracted cells of `signoff sim signoff/areto.toml codes --corner ss_cold`
+and of the CI run at tt.

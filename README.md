@@ -21,35 +21,53 @@ differential full scale from bench references and a 20 MHz bench clock.
 
 ## Results
 
-Every figure below is from a transistor-level simulation of the schematics (no layout yet), with the run
-that made it. Only `SIGNOFF PASS` from `signoff run` counts as signed off; rows still open are listed in
-`signoff/pending`.
+The DAC with its switches, the OTA and the integrator's feedback cell (Cf, the offset-storage
+capacitors and their switches) are drawn in Magic, and every bench simulates their extraction. The
+sampler, the comparator, the CMFB, the bias and the phase generator are still schematics with estimated
+wire loads. Only `SIGNOFF PASS` from `signoff run` counts as signed off; rows still open are listed in
+`signoff/pending`, which CI prints.
 
-The table gives each figure from `signoff run signoff/areto.toml`, as `make test` ran it on a clean clone
-at the end of this work, at the corner named. All are schematic figures; nothing is drawn yet.
+The table gives each figure as `signoff run signoff/areto.toml` printed it in a clean-clone run of
+`bash .ci/run` on 2026-12-21 (@@CIRUN@@).
 
 | row | figure | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|---|
-| codes_tt, codes | worst code error over eight DC inputs (LSB) | at most 2 | 1 | 4 | 1 | met at tt and ff_hot, open at ss_cold |
-| loop_gain | OTA loop gain in its integrator feedback (dB) | at least 60 | 66.8 | 69.3 | 63.7 | met |
-| phase_margin | differential phase margin (deg) | at least 60 | 76.6 | 72.7 | 79.5 | met |
-| cm_phase_margin | common-mode loop phase margin (deg) | at least 60 | 69.1 | 67.8 | 67.6 | met |
-| | offset residual stored at the VG (mV) | | 0.010 | 0.006 | 0.012 | printed |
-| bias_startup | bias settling to 1 % (us) | at most 0.5 | 0.086 | 0.114 | 0.082 | met |
-| wake_time | power-down release to first valid code (us) | at most 2 | 1.73 | 1.73, see below | 1.73 | met at tt and ff_hot, open at ss_cold |
+@@CODES@@
+| loop_gain | OTA loop gain in its integrator feedback (dB) | at least 60 | 68.7 | 71.3 | 65.9 | met |
+| phase_margin | differential phase margin (deg) | at least 60 | 84.9 | 80.8 | 86.6 | met |
+| cm_phase_margin | common-mode loop phase margin (deg) | at least 60 | 68.0 | 72.1 | 67.2 | met |
+| bias_startup | bias settling to 1 % (us) | at most 0.5 | 0.091 | 0.096 | 0.087 | met |
+| wake_time | power-down release to first valid code (us) | at most 2 | 1.75 | 1.76 | 1.75 | met |
 | active_power | supply and reference power at 1 MS/s (mW) | at most 1.8 | 1.07 | | | met |
-| pd_current | supply current in power-down, clock running (uA) | at most 10 | | | 4.8 | met, without the sequencer's own leakage |
+| pd_current | supply current in power-down, clock running (uA) | at most 10 | | | 4.70 | met, without the sequencer's own leakage |
+| offset_stretch | input-referred offset before trim, 3 sigma of 30 samples (mV) | at most 10 (stretch) | 8.3 | | | met at tt |
+| dac_first_step | first DAC step against the sampled input (%) | within 0.3 | +0.28 | +0.22 | +0.22 | met |
+| dac_alpha | C1/C2 mismatch alpha, 10 samples (%) | within 1 | -0.05 to -0.09 | | | met |
+| non_overlap | phase non-overlap gap (ns) | at least 1 | 1.58 | 2.29 | 1.23 | met |
+| track_resistance | worst track-path resistance, 0.30 to 0.80 V (ohm) | at most 1400 | 398 | 1122 | 211 | met |
+| comparator_noise | comparator input-referred noise (uV rms) | at most 80 | 49.5 | 34.5 | 63.8 | met |
+| comparator_decision | clock to decision at 0.1 mV (ns) | at most 5 | 1.81 | 3.43 | 1.19 | met |
 
-The wake bench releases PD twice, once with the clock running and once after the clock was stopped in the
-middle of a conversion. At ss_cold the first release gave 1.73 us, but ngspice stopped the run with
-'timestep too small' at 4.28 us, after the second release, so the row has no value at that corner yet.
-The model rows (sndr, sndr_mismatch, cancel_gain, model_agreement), the logic and flow rows and the stretch
-rows are not built yet and stand in `signoff/pending` with their reasons.
+The model rows (sndr, sndr_mismatch, cancel_gain, model_agreement), the logic and flow rows and the
+stretch row sndr_stretch are not built yet and stand in `signoff/pending` with their reasons.
 
-The waveforms of one conversion at tt (input -40.5 mV, code 469 against an ideal 470) were looked at node by
-node: the integrator outputs outp and outn, the VG nodes gp and gn, the comparator clock c_clk and its
-latched decision q, the DAC drives d_in, d_x, d_sh and d_b2v, the Cs transfer drive s_xf, the reset drive
-i_rst, and the DAC bottom nodes b1 and b2 of both sides. `make plot` remakes the figure below from that run.
+The drawn blocks have their own configurations, each with DRC, LVS and one row on the block alone at the
+three corners, run by `make test`.
+
+| block | configuration | area (um2) | own row | layout |
+|---|---|---|---|---|
+| DAC, both sides with switches | `signoff/dac.toml` | 35,147 | share_ratio 0.499 to 0.501 (0.49 to 0.51) | ![DAC](doc/dac_layout.png) |
+| OTA | `signoff/ota.toml` | 12,367 | ota_gain 75.0 dB worst (at least 66.4) | ![OTA](doc/ota_layout.png) |
+| feedback cell | `signoff/feedback.toml` | 46,166 | reset_residual 46.9 mV worst (at most 67) | ![feedback](doc/feedback_layout.png) |
+
+The DAC configuration also applies a planted layout slip (tests/faults/dac_layout_pattern_swap.patch,
+one entry of the common-centroid pattern naming C2p where C2n belongs), which LVS must catch. Each block's shortest bench was also run once, outside CI, at the crossings of the
+specification's ranges; doc/crossings.rst keeps that table and the command that made it.
+
+The waveforms of one conversion at tt (input -40.5 mV) show the integrator outputs outp and outn, the VG
+nodes gp and gn, the comparator clock c_clk and its latched decision q, the DAC drives, the Cs transfer
+drive s_xf, the reset drive i_rst, and the DAC bottom nodes b1 and b2 of both sides. `make plot` remakes
+the figure below from that run; the figure in doc/ was made before the DAC and OTA were drawn.
 
 ![one conversion at tt](doc/conversion.png)
 
