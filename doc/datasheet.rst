@@ -65,8 +65,9 @@ signal-dependent channel charge is released.
 Performance
 -----------
 
-The figures come from `signoff run signoff/areto.toml` on the schematics, as the CI run of this version made
-them. The layout is not drawn yet, and the corners are not closed.
+The figures come from `signoff run signoff/areto.toml` in the clean-clone CI run of 2026-12-21 that the
+README names. The DAC, the OTA and the feedback cell are simulated from their Magic extraction, the
+other blocks from their schematics.
 
 .. list-table::
    :header-rows: 1
@@ -77,9 +78,9 @@ them. The layout is not drawn yet, and the corners are not closed.
      - ff_hot
      - Limit
    * - Code error over eight DC inputs (LSB)
-     - 1
+     - 2
      - 4
-     - 1
+     - 2
      - at most 2
    * - Active power at 1 MS/s, supply and references (mW)
      - 1.07
@@ -89,28 +90,34 @@ them. The layout is not drawn yet, and the corners are not closed.
    * - Power-down current, clock running (uA)
      -
      -
-     - 4.8
+     - 4.70
      - at most 10
    * - Power-down release to first valid code (us)
-     - 1.73
-     - 1.73 (first release only)
-     - 1.73
+     - 1.75
+     - 1.76
+     - 1.75
      - at most 2
+   * - Input-referred offset before trim, 3 sigma of 30 samples (mV)
+     - 8.3
+     -
+     -
+     - at most 10 (stretch)
    * - OTA loop gain in the integrator (dB)
-     - 66.8
-     - 69.3
-     - 63.7
+     - 68.7
+     - 71.3
+     - 65.9
      - at least 60
    * - OTA phase margin, differential and common mode (deg)
-     - 76.6, 69.1
-     - 72.7, 67.8
-     - 79.5, 67.6
+     - 84.9, 68.0
+     - 80.8, 72.1
+     - 86.6, 67.2
      - at least 60
    * - Bias settling from release or supply ramp (us)
-     - 0.086
-     - 0.114
-     - 0.082
+     - 0.091
+     - 0.096
+     - 0.087
      - at most 0.5
 
 The power-down current leaves out the sequencer's own leakage, because the sequencer runs as RTL in the
-simulation. The offset is reported untrimmed and has not been run under mismatch yet.
+simulation. The offset is the sum of block decks (front end with the first DAC pair, and the comparator)
+for each mismatch sample, not a whole-converter run.

@@ -166,18 +166,19 @@ short block runs at ss_cold and ff_hot. Its cases continue the numbering of the 
      - row wake_time at every corner
    * - 17: one conversion deck cost 8.7 CPU-minutes and CI 365 CPU-minutes.
      - CI cannot carry the rest
-     - Decks start in power-down from an initial state, convert four inputs back to back, use KLU,
-       a 2 ns step limit and a phase generator with RC delays, and save only the probed nodes. The
-       README gives the measured times.
-     - the README's CPU section, from a clean-clone run
+     - Still open. Decks start in power-down from an initial state, convert four inputs back to
+       back, use KLU and a phase generator with RC delays, and save only the probed nodes. The
+       extraction, and the tighter tolerance that two 'timestep too small' stops called for, took
+       back what that saved, so CI stays over its CPU budget (see the README).
+     - the README's CPU section, from a clean-clone run; listed in signoff/pending
    * - 18: at ss_cold the codes read 4 LSB off.
      - breaks codes at ss_cold
      - Partly the simulator (case 15). The rest is the integrator: a DAC step collapses one fold
        node of the OTA, and with the bias at 55 % the recovery overshot past the end of the dump
        phase, so the first step read 0.43 % large. A longer nulling resistor (about 1.47 kOhm)
        damps the recovery without changing any current; the bias was kept after a larger one cost
-       loop gain at ff_hot. Still open: a negative input after a positive one read up to 4 LSB high
-       at ss_cold before that change.
+       loop gain at ff_hot. Still open: in the CI run after that change the codes at ss_cold read
+       up to 4 LSB off (tt and ff_hot 2 LSB).
      - row dac_first_step at every corner (against the sampled input); codes at ss_cold, listed in
        signoff/pending while it misses
    * - 19: ngspice lowercases the d_cosim path, so a clone under a path with capitals loaded no

@@ -1,0 +1,125 @@
+Crossings of the ranges
+=======================
+
+The locked corners pair slow transistors with cold, low supply and slow passives, and fast transistors
+with hot, high supply and fast passives. The specification's ranges allow other pairings, so each
+block's shortest bench was run once, outside CI, at four crossings:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Name
+     - Transistors
+     - Supply (V)
+     - Temperature (C)
+     - Resistors, capacitors
+   * - ss_cold_bcs
+     - ss
+     - 1.08
+     - -40
+     - bcs
+   * - ff_hot_low
+     - ff
+     - 1.08
+     - 85
+     - bcs
+   * - ss_hot
+     - ss
+     - 1.08
+     - 85
+     - wcs
+   * - ff_cold_wcs
+     - ff
+     - 1.32
+     - -40
+     - wcs
+
+The runs use the project's own cells, benches and rows with these corners in place of the locked ones,
+so each figure is held to the same limit as in CI. `make crossings` (scripts/crossings.tcl) writes the
+configuration under build/crossings and runs the benches there. The table below is from that command
+on 2026-12-21, after the OTA changes described in the design failures, with the DAC, the OTA and the
+feedback cell extracted. It took 22.6 CPU-minutes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row (limit)
+     - ss_cold_bcs
+     - ff_hot_low
+     - ss_hot
+     - ff_cold_wcs
+   * - track_resistance (at most 1400 ohm)
+     - 1112
+     - 436
+     - 802
+     - 174
+   * - comparator_noise (at most 80 uV)
+     - 37.5
+     - 62.2
+     - 53.3
+     - 40.0
+   * - comparator_decision (at most 5 ns)
+     - 2.99
+     - 1.35
+     - 2.80
+     - 1.40
+   * - non_overlap (at least 1 ns)
+     - 1.75
+     - 1.37
+     - 2.13
+     - 1.66
+   * - bias_startup (at most 0.5 us)
+     - 0.090
+     - 0.087
+     - 0.105
+     - 0.095
+   * - loop_gain (at least 60 dB)
+     - 69.4
+     - 60.8
+     - 61.9
+     - 74.3
+   * - phase_margin (at least 60 deg)
+     - 77.2
+     - 84.9
+     - 87.4
+     - 85.2
+   * - cm_phase_margin (at least 60 deg)
+     - 67.0
+     - 69.6
+     - 75.7
+     - 65.0
+   * - dac_first_step (within 0.3 %)
+     - +0.14
+     - +0.19
+     - -0.22
+     - **+0.43, missed**
+   * - dac_alpha, one nominal run (within 1 %)
+     - -0.026
+     - -0.087
+     - -0.008
+     - -0.119
+   * - ota_gain (at least 66.4 dB)
+     - 75.0
+     - 71.9
+     - 68.9
+     - 81.2
+   * - share_ratio (0.49 to 0.51)
+     - 0.5014
+     - 0.5014
+     - 0.5011
+     - 0.4993
+   * - reset_residual (at most 67 mV)
+     - 32.4
+     - 4.7
+     - 36.0
+     - 0.2
+
+The first run of this table, before the OTA was changed, found the loop gain at 58.0 dB (ff_hot_low)
+and 58.5 dB (ss_hot), the OTA's own gain at 65.6 dB (ss_hot) and the common-mode phase margin at
+57.4 degrees (ff_cold_wcs). The OTA's cascode bias and the nulling resistor were mended for them (see
+the design failures), and the loop, OTA and DAC rows were run again at the three locked corners.
+
+One row still misses: the first DAC step at ff_cold_wcs reads 0.43 % large against the sampled input.
+At ss_cold the same error came from the integrator's recovery after a DAC step, and the longer nulling
+resistor mended it there; at fast and cold with slow passives the recovery has not been looked at yet.
+It stands in signoff/pending.

@@ -28,11 +28,11 @@ wire loads. Only `SIGNOFF PASS` from `signoff run` counts as signed off; rows st
 `signoff/pending`, which CI prints.
 
 The table gives each figure as `signoff run signoff/areto.toml` printed it in a clean-clone run of
-`bash .ci/run` on 2026-12-21 (@@CIRUN@@).
+`bash .ci/run` on 2026-12-21 at commit 8b746bb, whose sources this version keeps.
 
 | row | figure | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|---|
-@@CODES@@
+| codes_tt, codes | worst code error over eight DC inputs (LSB) | at most 2 | 2 | 4 | 2 | met at tt and ff_hot, open at ss_cold |
 | loop_gain | OTA loop gain in its integrator feedback (dB) | at least 60 | 68.7 | 71.3 | 65.9 | met |
 | phase_margin | differential phase margin (deg) | at least 60 | 84.9 | 80.8 | 86.6 | met |
 | cm_phase_margin | common-mode loop phase margin (deg) | at least 60 | 68.0 | 72.1 | 67.2 | met |
@@ -61,8 +61,11 @@ three corners, run by `make test`.
 | feedback cell | `signoff/feedback.toml` | 46,166 | reset_residual 46.9 mV worst (at most 67) | ![feedback](doc/feedback_layout.png) |
 
 The DAC configuration also applies a planted layout slip (tests/faults/dac_layout_pattern_swap.patch,
-one entry of the common-centroid pattern naming C2p where C2n belongs), which LVS must catch. Each block's shortest bench was also run once, outside CI, at the crossings of the
-specification's ranges; doc/crossings.rst keeps that table and the command that made it.
+one entry of the common-centroid pattern naming C2p where C2n belongs), which LVS must catch.
+
+Each block's shortest bench was also run once, outside CI, at the crossings of the specification's
+ranges. doc/crossings.rst keeps that table and the command that made it. Every row holds there except
+the first DAC step at fast, cold and high supply with slow passives, which stands in `signoff/pending`.
 
 The waveforms of one conversion at tt (input -40.5 mV) show the integrator outputs outp and outn, the VG
 nodes gp and gn, the comparator clock c_clk and its latched decision q, the DAC drives, the Cs transfer
@@ -74,32 +77,49 @@ the figure below from that run; the figure in doc/ was made before the DAC and O
 ## Use
 
 `make` netlists the schematics, compiles the sequencer and converts the eight test inputs at typical,
-printing the codes as a table. `make test` runs the project's own tests (the code arithmetic of the
-conversion bench and the Icarus sequencer test) and then `signoff run` on every configuration in
-`signoff/`. `.ci/run` installs what a fresh machine lacks and calls `make test`.
+printing the codes as a table. `make test` builds the netlists, the sequencer and the layouts, runs the
+project's own tests and then `signoff run` on every configuration in `signoff/`. The tests are the code
+arithmetic of the conversion bench (tests/test_conversion.tcl), the offset sum (tests/test_offset.tcl),
+the block benches on decks where their measure cannot succeed (tests/test_benches.tcl), a deck run from a
+path with capitals and with the sequencer missing (tests/test_capitals.tcl), and the Icarus sequencer test.
+`.ci/run` installs what a fresh machine lacks and calls `make test`.
 
-The project needs these tools: ngspice 45 with OSDI and XSPICE d_cosim, Icarus Verilog 13, xschem, Tcl 8.6,
-GNU make, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the sign-off tool that judges every row of
-the specification. Only its verdict `SIGNOFF PASS` means signed off.
+`make layout` draws the DAC, the OTA and the feedback cell in Magic from layout/*.tcl, `make layout-png`
+renders doc/*_layout.png from the GDS, `make crossings` runs each block's shortest bench at the crossings
+of the ranges, and `make plot` remakes doc/conversion.png.
+
+The project needs these tools: ngspice 45 with OSDI and XSPICE d_cosim, Icarus Verilog 13, xschem, Magic,
+KLayout, Tcl 8.6, GNU make, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the sign-off tool that
+judges every row of the specification. Only its verdict `SIGNOFF PASS` means signed off.
 
 ## Layout of the project
 
 | folder | contents |
 |---|---|
-| `cells/` | xschem leaf schematics: sampler, dac, ota, cmfb, comparator, bias |
+| `cells/` | xschem leaf schematics: sampler, dac, ota, cmfb, feedback, comparator, bias |
 | `spice/` | hand-written levels above them: integrator, core, phases, areto |
 | `rtl/` | the sequencer in SystemVerilog |
-| `benches/` | ngspice testbenches and the conversion bench script |
-| `scripts/` | conversion decks and code arithmetic shared by the bench and `make` |
-| `signoff/` | the sign-off configuration, the locked rows and the pending list |
+| `layout/` | Magic scripts of the drawn cells and the OTA's KLayout post-step |
+| `benches/` | ngspice testbenches, the conversion deck and its shared includes, the codes and offset scripts |
+| `scripts/` | conversion arithmetic shared by the bench and `make`, the waveform and crossings scripts, plots |
+| `signoff/` | the sign-off configurations, the locked rows and the pending list |
 | `tests/` | the project's own tests, their inputs in `tests/cases/` and planted faults in `tests/faults/` |
-| `doc/` | design notes, the design review table and the design failures |
+| `doc/` | datasheet, design review table, design failures, crossings table and plots |
 
 ## CPU time
 
-The CI budget comes from measured times. One conversion deck, as `benches/codes.tcl` writes it, took 8.7
-CPU-minutes at tt when run alone. The eight decks of `signoff sim signoff/areto.toml codes --corner tt` took
-12.4 minutes of wall time and 82.6 CPU-minutes on 8 cores. Most of that time goes to the phase generator,
-whose delay chains put many time points into every clock edge. The whole CI run (`bash .ci/run` on a clean
-clone with 8 cores) took 54 minutes (365 CPU-minutes), over the 30-minute aim, because the codes and wake benches run
-at three corners each.
+The CI budget comes from measured times. One conversion at tt costs @@CONV@@ CPU-minutes: the codes
+bench (`signoff sim signoff/areto.toml codes --corner tt`, two decks of four conversions side by side,
+run alone on 8 cores on 2026-12-21) took @@CODESCPU@@ CPU-minutes for its eight conversions and
+@@CODESWALL@@ minutes of wall time. The whole CI run of the results above (`time bash .ci/run` on a clean
+clone with an empty HOME and CI=true, 8 cores) took 67.0 minutes of wall time and 442.8 CPU-minutes
+(441.3 user, 1.5 system); for about 22 of those minutes a two-process crossings run shared the machine.
+
+Both are over their aims of 2.5 CPU-minutes a conversion and 180 CPU-minutes for CI, and the item stands
+in `signoff/pending`. ngspice spends most of each time point loading the transistor models, most of them
+in the phase generator and switch drivers, and the extraction of the drawn cells added about a quarter.
+The decks start in power-down from an initial state, convert four inputs back to back, use KLU and save
+only the probed nodes. Two decks stopped with 'timestep too small' at reltol 1e-3, so the conversion decks
+now run at reltol 3e-4 with a 1 ns TMAX, which costs about a third more. The codes bench runs at three
+corners and the wake bench (4.25 us) at three, and these take most of the CI time; a machine with two
+cores would need well over the 120 minutes that CI allows.
