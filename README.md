@@ -108,10 +108,10 @@ judges every row of the specification. Only its verdict `SIGNOFF PASS` means sig
 
 ## CPU time
 
-The CI budget comes from measured times. One conversion at tt costs @@CONV@@ CPU-minutes: the codes
+The CI budget comes from measured times. One conversion at tt costs 12.8 CPU-minutes: the codes
 bench (`signoff sim signoff/areto.toml codes --corner tt`, two decks of four conversions side by side,
-run alone on 8 cores on 2026-12-21) took @@CODESCPU@@ CPU-minutes for its eight conversions and
-@@CODESWALL@@ minutes of wall time. The whole CI run of the results above (`time bash .ci/run` on a clean
+run alone on 8 cores on 2026-12-21) took 102.1 (101.7 user, 0.3 system) CPU-minutes for its eight conversions and
+51.5 minutes of wall time. The whole CI run of the results above (`time bash .ci/run` on a clean
 clone with an empty HOME and CI=true, 8 cores) took 67.0 minutes of wall time and 442.8 CPU-minutes
 (441.3 user, 1.5 system); for about 22 of those minutes a two-process crossings run shared the machine.
 
