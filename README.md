@@ -116,8 +116,8 @@ clone with an empty HOME and CI=true, 8 cores) took 67.0 minutes of wall time an
 (441.3 user, 1.5 system); for about 22 of those minutes a two-process crossings run shared the machine.
 
 Both are over their aims of 2.5 CPU-minutes a conversion and 180 CPU-minutes for CI, and the item stands
-in `signoff/pending`. ngspice spends most of each time point loading the transistor models, most of them
-in the phase generator and switch drivers, and the extraction of the drawn cells added about a quarter.
+in `signoff/pending`. ngspice spends most of each time point loading the transistor models (14.0 of 15.6 s
+in a 0.2 us run of one deck at tt), and the extraction of the drawn cells added about a quarter.
 The decks start in power-down from an initial state, convert four inputs back to back, use KLU and save
 only the probed nodes. Two decks stopped with 'timestep too small' at reltol 1e-3, so the conversion decks
 now run at reltol 3e-4 with a 1 ns TMAX, which costs about a third more. The codes bench runs at three
