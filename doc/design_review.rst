@@ -129,7 +129,7 @@ short block runs at ss_cold and ff_hot. Its cases continue the numbering of the 
        of about -0.13 %.
      - costs margin
      - Measured rather than changed. The dac bench's first step at ff_hot, against the sampled
-       input and with the leak in it, is +0.19 % against the 0.3 % gain budget.
+       input and with the leak in it, is +0.22 % in the CI run against the 0.3 % gain budget.
      - dac bench, row dac_first_step at every corner; codes at ff_hot with the inputs at 0.9 of full
        scale
    * - 12: the mid-rail switches are worst near 0.60 V at ss_cold; the VG reset had 3.8 kOhm and
