@@ -10,7 +10,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 MAGICRC  := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 LAYOUTS  := $(patsubst layout/%.tcl,build/layout/%.gds,$(filter-out layout/common.tcl,$(wildcard layout/*.tcl)))
 
-.PHONY: all netlist rtl layout layout-png test plot crossings clean
+.PHONY: all netlist rtl layout layout-png test plot crossings datasheet clean
 .DELETE_ON_ERROR:
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
@@ -18,13 +18,15 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 # eight-input conversion at typical, printed as a table
 all: netlist rtl
 	signoff sim signoff/areto.toml codes --corner tt
-	@sed -n '/^vin (V)/,/^code_error_lsb/p' build/signoff/areto.sim.codes/spec/codes/tt/command.log
+	@sed -n '/^vin (V)/,/^code_error_lsb/p;/^model_diff_lsb/p' build/signoff/areto.sim.codes/spec/codes/tt/command.log
 
-test: netlist rtl layout
+test: netlist rtl layout build/flow/sequencer.spice
 	tclsh tests/test_conversion.tcl
 	tclsh tests/test_offset.tcl
 	tclsh tests/test_benches.tcl
 	tclsh tests/test_capitals.tcl
+	tclsh tests/test_logic.tcl
+	tclsh tests/test_datasheet.tcl
 	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
 
 netlist: $(NETLISTS)
@@ -42,6 +44,13 @@ build/layout/%.gds: layout/%.tcl layout/common.tcl layout/ota_extblock.py
 # each block's shortest bench at the crossings of the ranges, outside CI (doc/crossings.rst)
 crossings: netlist rtl layout
 	tclsh scripts/crossings.tcl
+
+# doc/datasheet_tables.rst and build/results.md from the values.csv of the last sign-off run;
+# RUN names that run in the generated file's first line
+datasheet:
+	tclsh scripts/datasheet.tcl doc/datasheet_tables.rst "$(RUN)" \
+	  $(foreach config,$(CONFIGS),$(config) build/signoff/$(notdir $(basename $(config)))/spec/values.csv)
+	tclsh scripts/datasheet.tcl -markdown build/results.md signoff/areto.toml build/signoff/areto/spec/values.csv
 
 # doc/*_layout.png from the GDS
 layout-png: layout
@@ -63,6 +72,8 @@ build/netlist/%.spice: cells/%.sch
 	@! grep -q 'IS MISSING' $@ || { echo "netlist of $< has missing symbols"; rm -f $@; exit 1; }
 
 include mk/logic.mk
+include mk/model.mk
+include mk/flow.mk
 
 clean:
 	rm -rf build

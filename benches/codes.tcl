@@ -1,7 +1,9 @@
 # eight DC inputs through the whole converter, four back to back in each deck, the two decks side by side
 source [file join [file dirname [info script]] .. scripts conversion.tcl]
+source [file join [file dirname [info script]] model.tcl]
 
-set inputs [conversion::read_inputs [file join $conversion::root tests cases eight_inputs.txt]]
+set inputs_file [file join $conversion::root tests cases eight_inputs.txt]
+set inputs [conversion::read_inputs $inputs_file]
 set codes [conversion::run_all $env(SIGNOFF_DIR) $inputs $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST)]
 
 set ideals {}
@@ -12,3 +14,29 @@ foreach vin_diff $inputs code $codes {
     puts [format "%-10s %8d %6d %+6d" $vin_diff $ideal $code [expr {$code - $ideal}]]
 }
 puts "code_error_lsb = [conversion::worst_error $codes $ideals]"
+
+# the same inputs on the model, noise off, with this corner's block figures
+# A failure here leaves model_diff_lsb unprinted, which fails its row, and keeps the
+# transistor codes above.
+proc model_codes {inputs_file} {
+    set folder [file join $::env(SIGNOFF_DIR) model]
+    file mkdir $folder
+    set figures [model_bench::block_figures $folder {frontend threshold loop}]
+    set params [model_bench::parameters $figures 0]
+    set params_file [model::write_params [file join $folder model.params] $params]
+    set options [model::options [list -folder [file join $folder model]]]
+    return [model::dc_codes [model::compile [dict get $options folder]] $params_file $inputs_file $options]
+}
+
+if {[catch {model_codes $inputs_file} model_codes]} {
+    puts "model codes failed, so no model_diff_lsb: $model_codes"
+    exit 0
+}
+set worst 0
+puts [format "%-10s %6s %6s" "input (V)" "code" "model"]
+foreach vin_diff $inputs code $codes model_code $model_codes {
+    set worst [expr {max($worst, abs($model_code - $code))}]
+    puts [format "%-10s %6d %6d" $vin_diff $code $model_code]
+}
+puts "model codes from the model with this run's block figures, noise off"
+puts "model_diff_lsb = $worst"

@@ -7,21 +7,13 @@
 .include $ROOT/spice/core.spice
 .include $ROOT/spice/phases.spice
 .include $ROOT/spice/areto.spice
+.include $ROOT/spice/sequencer_rtl.spice
 .include inputs.inc
 .param pd_release=85n pd_stop=1 pd_restart=2 clock_pulses=1e6 clock_restart=1
 .include $ROOT/benches/fixture.inc
 
-* With trtol 7 ngspice stepped through the comparator's regeneration in 300 ps steps and decided
-* residues of several mV wrongly at ss_cold. trtol 2 kept every decision right at reltol 1e-3.
-* Two decks stopped with 'timestep too small' a few ns after a clock edge, one at ss_cold at reltol
-* 1e-3 (rshunt ran it through) and one at tt with rshunt (reltol 3e-4 or a 1 ns TMAX ran it through),
-* so the decks take all three. rshunt gives every node 10 GOhm to ground, which moves the VG by
-* about 0.01 LSB in a conversion.
-.options method=gear reltol=3e-4 klu rshunt=1e10
 .include probes.inc
 .control
-set num_threads=1
-set xtrtol=2
 save v(vdd) v(valid) v(data9) v(data8) v(data7) v(data6) v(data5) v(data4) v(data3) v(data2) v(data1) v(data0)
 let stop = 1.85u + (conversions - 1) * 1u
 tran 1n $&stop uic

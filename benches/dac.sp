@@ -190,6 +190,7 @@ let cb2_n = (ctot2_n - c_drawn) * 1e15
 let alpha_p_pct = alpha_p * 100
 let alpha_n_pct = alpha_n * 100
 let alpha_pct = alpha * 100
+let c_drawn_ff = c_drawn * 1e15
 echo "share P: b1 $&b1_p_0 b2 $&b2_p_0 -> $&b_p (b1 $&b1_p)"
 echo "share N: b1 $&b1_n_0 b2 $&b2_n_0 -> $&b_n (b1 $&b1_n)"
 echo "first steps: hi $&step_hi V, lo $&step_lo V, ideal $&ideal_step V"
@@ -204,5 +205,6 @@ echo "cb1_p_ff = $&cb1_p"
 echo "cb1_n_ff = $&cb1_n"
 echo "cb2_p_ff = $&cb2_p"
 echo "cb2_n_ff = $&cb2_n"
+echo "c_drawn_ff = $&c_drawn_ff"
 .endc
 .end

@@ -56,6 +56,19 @@ Cdata2 data2 0 10f
 Cdata1 data1 0 10f
 Cdata0 data0 0 10f
 
+* simulator settings of every whole-converter deck
+* With trtol 7 ngspice stepped through the comparator's regeneration in 300 ps steps and decided
+* residues of several mV wrongly at ss_cold. trtol 2 kept every decision right at reltol 1e-3.
+* rshunt gives every node 10 GOhm to ground, which moves the VG by about 0.01 LSB in a conversion
+* and adds well under 0.1 uA of supply current. Without it a codes deck stopped with 'timestep too
+* small' at ss_cold. A codes deck at tt also stopped so at reltol 1e-3 with 2 ns TMAX, so the codes
+* decks keep a 1 ns TMAX.
+.options method=gear reltol=1e-3 klu rshunt=1e10
+.control
+set num_threads=1
+set xtrtol=2
+.endc
+
 * initial state
 * With every switch open in power-down, ngspice finds no operating point: a node held only by
 * off switches and tied to another such node through a MIM capacitor (whose model has a 55 mOhm

@@ -118,6 +118,8 @@ set num_threads=1
 let lg = 1e3
 let pm = 1e3
 let pmcm = 1e3
+let transfer_gain = -1e3
+let transfer_fc = -1
 
 * differential runs, then common-mode runs
 foreach mode 0 1
@@ -160,6 +162,10 @@ foreach mode 0 1
       quit 1
     end
     let margin = 180+phase
+    if $mode = 0 & k = 0
+      let transfer_gain = gain
+      let transfer_fc = fc
+    end
     if $mode = 0
       if k < 3 & gain < lg
         let lg = gain
@@ -195,5 +201,8 @@ echo "loop_gain_db = $&lg"
 echo "phase_margin_deg = $&pm"
 echo "cm_phase_margin_deg = $&pmcm"
 echo "vg_residual_mv = $&residual"
+let transfer_mhz = transfer_fc/1e6
+echo "transfer_gain_db = $&transfer_gain"
+echo "transfer_unity_mhz = $&transfer_mhz"
 .endc
 .end

@@ -59,6 +59,9 @@ proc offset::write_deck {path title body_file {options {}}} {
     set channel [open $body_file]
     set body [read $channel]
     close $channel
+
+    # the block deck's own title line gives way to this deck's
+    set body [join [lrange [split $body \n] 1 end] \n]
     set channel [open $path w]
     puts $channel "* $title"
     puts $channel ".include $::env(SIGNOFF_HEADER)"

@@ -3,18 +3,12 @@
 .include $ROOT/spice/core.spice
 .include $ROOT/spice/phases.spice
 .include $ROOT/spice/areto.spice
+.include $ROOT/spice/sequencer_rtl.spice
 .param vin1=0.179199 vin2=0.179199 vin3=0.179199 vin4=0.179199
 .param pd_release=85n pd_stop=1 pd_restart=2 clock_pulses=1e6 clock_restart=1
 .include $ROOT/benches/fixture.inc
 
-* With trtol 7 ngspice stepped through the comparator's regeneration in 300 ps steps and decided
-* residues of several mV wrongly at ss_cold. trtol 2 kept every decision right at reltol 1e-3.
-* rshunt gives every node 10 GOhm to ground. Without it a codes deck stopped with 'timestep too small'
-* at ss_cold in the second conversion; the leak moves the VG by about 0.01 LSB in a conversion.
-.options method=gear reltol=1e-3 klu rshunt=1e10
 .control
-set num_threads=1
-set xtrtol=2
 save v(vdd) v(valid) v(data9) v(data8) v(data7) v(data6) v(data5) v(data4) v(data3) v(data2) v(data1) v(data0)
 save i(vsupply) i(vrefp) i(vrefn) i(vcm) v(vdd_source) v(vrefp_source) v(vrefn_source) v(vcm_source)
 tran 2n 2.85u uic

@@ -3,6 +3,7 @@
 .include $ROOT/spice/core.spice
 .include $ROOT/spice/phases.spice
 .include $ROOT/spice/areto.spice
+.include $ROOT/spice/sequencer_rtl.spice
 
 * Powered down with the clock running until 300 ns. The clock stops low after its rising edge
 * at 2.16 us, in the second conversion, and PD rises at 2.21 us, so no edge clocks PD in. Both
@@ -11,14 +12,7 @@
 .param pd_release=300n pd_stop=2210n pd_restart=2410n clock_pulses=44 clock_restart=2410n
 .include $ROOT/benches/fixture.inc
 
-* With trtol 7 ngspice stepped through the comparator's regeneration in 300 ps steps and decided
-* residues of several mV wrongly at ss_cold. trtol 2 kept every decision right at reltol 1e-3.
-* rshunt gives every node 10 GOhm to ground. Without it a codes deck stopped with 'timestep too small'
-* at ss_cold in the second conversion; the leak moves the VG by about 0.01 LSB in a conversion.
-.options method=gear reltol=1e-3 klu rshunt=1e10
 .control
-set num_threads=1
-set xtrtol=2
 save v(vdd) v(valid) v(data9) v(data8) v(data7) v(data6) v(data5) v(data4) v(data3) v(data2) v(data1) v(data0)
 tran 2n 4.25u uic
 .endc

@@ -23,27 +23,28 @@ First review
      - blocks the design
      - The comparator strobes at the start of phi1 and its SR latch output is gated with the phase
        in the drivers, so a data-dependent drive only moves while its phase is low.
-     - codes bench (tt in CI); the Icarus sequencer test checks that no enable moves while its phase
-       is high
+     - codes bench at every corner; the logic bench checks that no enable moves while its phase is
+       high
    * - OTA offset leaves C times Vos on the integrator at every transfer, through different
        capacitances on the two branches of step a (3 missing codes at 0.5 mV).
      - blocks the design
      - Input offset storage in the integrator. Cf stays in place during reset, so it ends holding the
        offset, which becomes a constant input-referred offset.
-     - loop bench prints the stored residual at the VG (vg_residual_mv) at every corner. The offset
-       bench under mismatch and the model rows are not built yet.
+     - loop bench prints the stored residual at the VG (vg_residual_mv) at every corner; offset bench
+       over 30 mismatch samples; model bench with each sample's residue offset (sndr_mismatch)
    * - C2 precharged across the references carried a top-plate charge onto the VG, and the floating
        bottom node gave a gain error.
      - breaks codes_tt
      - VCM = 0.55 V with VREFP = 1.05 V and VREFN = 0.05 V, C2's top precharged to VCM. The bottom
        nodes carry dummy junctions so b1 and b2 see the same parasitic.
-     - codes bench with inputs at 0.9 of full scale on both sides. A DAC block bench printing the
-       share ratio is not built yet.
+     - codes bench with inputs at 0.9 of full scale on both sides; dac bench (first step, share
+       ratio and bottom-node capacitances) at every corner and the DAC's own share_ratio row
    * - Mismatch entering after each pair's first decision left a wide code at mid-scale and no margin
        on the cancellation row.
      - breaks cancel_gain
      - One redundant decision after pair 3, weight 4 LSB, taken by a share of C2 with C1 on the VG.
-     - the sequencer and its Icarus test carry the redundant step; the model rows are not built yet
+     - the logic bench checks the code arithmetic with the redundant step; model bench prints
+       cancel_gain_db at every corner
    * - One VG common mode gave an input pair no headroom at ss_cold.
      - blocks the design
      - Offset storage decouples the OTA input level from the VG. The OTA is a folded cascode with an
@@ -60,7 +61,8 @@ First review
    * - The noise budget left out the OTA.
      - margin of sndr and cancel_gain
      - Budget with the OTA terms, Cc of 2 pF, Cs = Cf = 6 pF, C1 = C2 = 3 pF.
-     - not built yet; the model and its .noise inputs come with the model rows
+     - model bench, fed by the integrator noise deck (.noise of the OTA in hold, with C2 on the VG
+       and in the storage connection) and the comparator bench
    * - One transistor-level conversion costs minutes of CPU.
      - CI misses its aim
      - One conversion per deck, the eight decks run side by side.
@@ -82,27 +84,33 @@ Second review
      - breaks codes
      - Fixed. phi1-group enables are registered on the falling edge and phi2-group enables on the
        rising edge. The sequencer is clocked from the late phi1 delayed by about 0.4 ns, so every
-       enable moves only after the late phase it gates has fallen.
-     - Icarus sequencer test (no enable moves while its phase is high); runs of the phases bench at
-       tt, ss_cold and ff_hot, made before the early and late drives of the DAC were swapped. Routed
-       minimum and maximum delays come with the flow and are not simulated yet.
+       enable moves only after the late phase it gates has fallen. The flow's constraints hold
+       every enable steady from its launching edge to 5 ns before its phase rises again.
+     - logic bench (no enable moves while its phase is high); the flow bench's setup and hold slack
+       at the slow and fast corners. The routed clock-to-enable delays of 0.33 to 1.09 ns from the
+       flow's timing are not simulated with the phase generator, which stays in signoff/pending.
    * - Noise frozen on the offset-storage capacitors is carried into every transfer, about five
        times over.
      - margin of sndr and cancel_gain
-     - Still open. A .noise estimate of the voltage across the storage capacitors in the storage
-       connection gave 80 uV rms at tt and 101 uV at ff_hot, which the model must carry.
-     - listed in signoff/pending until the model carries it
+     - Carried by the model. The noise across the storage capacitors (83 uV at tt from .noise)
+       moves the VG for a whole conversion, and every transfer through the VG carries it with the
+       sign of its connection. On a near-full-scale sine it reaches the input 3.9 times over. With
+       the OTA's output noise, about twice its budget, it keeps sndr and cancel_gain below their
+       limits, which stand in signoff/pending.
+     - model bench at every corner and mismatch sample (integrator noise deck)
    * - The power rows leave out the sequencer, which runs in Icarus and draws no current.
      - can hide a miss of pd_current
-     - Still open. The synthesised sequencer as kit-cell transistors belongs in the pd and power
-       benches once the flow exists.
-     - listed in signoff/pending
+     - The pd bench runs the routed sequencer as kit cells, so pd_current counts its leakage. The
+       power bench still runs the RTL, because the routed netlist as transistors cost 40 CPU-minutes
+       for 2.26 us of simulation on its own.
+     - pd bench at ff_hot; the power row's part stays in signoff/pending
    * - CLK stops as PD rises, so the logic never sees the power-down and wakes with a false VALID.
      - first code after wake-up wrong
-     - Handled by the design. PD resets the synchroniser flops asynchronously and the NAND of the
-       synchronised run signal and RST_N resets the sequencer at once, with only the release
+     - Handled by the design. PD and RST_N reset the synchroniser flops asynchronously and the NAND
+       of the synchronised run signal and RST_N resets the sequencer at once, with only the release
        synchronised to CLK.
-     - wake bench, with a second release after CLK was stopped in mid-conversion
+     - wake bench, with a second release after CLK was stopped in mid-conversion; logic bench with
+       the clock stopped before PD is clocked in, PD raised in every cycle and reset mid-conversion
 
 Review of the first converter on transistors
 --------------------------------------------

@@ -238,3 +238,34 @@ CPU time. ngspice names no node for these stops, so a setting that runs through 
 is no proof for the others; the CI run of the codes bench at the three corners is the check. Seen in
 copies of the decks with the extracted cells of `signoff sim signoff/areto.toml codes --corner ss_cold`
 and of the CI run at tt.
+
+Reset released straight into the sequencer
+------------------------------------------
+
+RST_N reached the sequencer's flops through the reset NAND alone, so its release was not synchronised
+to CLK, and a release close to a clock edge could break the flops' recovery time. Only PD's release
+went through the two-flop synchroniser. RST_N now joins PD at the synchroniser's reset (an and2 of
+pd_b and RST_N), so both releases reach the sequencer on the second CLK edge and the first VALID comes
+35 cycles after either. Seen in the logic bench (`tclsh benches/logic.tcl`), whose reset cases release
+RST_N between clock edges only; with the change the bench checks the 35-cycle wake after a reset
+release too.
+
+Integrator noise twice its budget
+---------------------------------
+
+The first run of the model bench at tt gave 52.2 dB of SNDR against the specification's 58 dB and a
+cancellation gain of 6.2 dB against 15. The block decks put the OTA's output noise at each strobe at
+175 uV, where the plan's budget has 70 uV, and the noise across the offset-storage capacitors at 83 uV.
+The first model added the storage noise to the input with the plan's gain of five. The noise frozen on
+Cos really shifts the VG for a whole conversion, so the model now adds it to the VG, where every
+transfer carries it with the sign of its connection; on a near-full-scale sine that reaches the input
+3.9 times over. The noise that C2 freezes when it leaves the VG is now taken from the VG noise with C2
+on it (99 uV at tt), not from the output. With these the model gives 56.05 dB and 10.7 dB at tt.
+
+A per-device breakdown of the hold noise (ngspice noise summary of the integrator noise deck at tt)
+put most of it in the second stage: the current sources M6A and M6B and the nulling resistors RZA and
+RZB, whose noise reaches the output between the loop's crossover and the output pole. In-band output
+noise goes roughly as kT/(beta Cc) times the excess factor, so the fix needs a larger Miller capacitor
+with a proportionally larger input pair, and quieter second-stage devices, without slowing the DAC
+steps at ss_cold. Seen in `signoff sim signoff/areto.toml model --corner tt` and in .noise runs of
+benches/integrator_noise.sp with the cells of that run.

@@ -26,15 +26,17 @@ xout y ramp vdd vss sg13g2_inv_1
 + i_os i_os_b i_rst i_rst_b cm1 cm1_b cm2 cm2_b c_clk
 + seq_clk seq_rst pd_b vdd vss
 
-* power-down synchroniser and clock gate
-* The flops are reset by PD, so pd_sync rises at once and falls two CLK edges after release.
-* pd_b takes an inv_4 for the gates of every analog block, seq_rst a nand2_2 for the
-* sequencer's reset tree.
+* power-down and reset synchroniser, clock gate
+* The flops are reset by PD or RST_N, so pd_sync rises at once and falls two CLK edges after
+* the later release. RST_N goes through them as well, so that its release never lands on a
+* sequencer clock edge. pd_b takes an inv_4 for the gates of every analog block, seq_rst a
+* nand2_2 for the sequencer's reset tree.
 xclk clk_raw clk_in vdd vss sg13g2_buf_1
 xpdb pd_b pd vdd vss sg13g2_inv_4
+xsyncrst sync_rst_b pd_b rst_n vdd vss sg13g2_and2_1
 xone one vdd vss sg13g2_tiehi
-xsync1 sync1 clk_raw one pd_b vdd vss sg13g2_dfrbpq_1
-xsync2 run pd_sync clk_raw sync1 pd_b vdd vss sg13g2_dfrbp_1
+xsync1 sync1 clk_raw one sync_rst_b vdd vss sg13g2_dfrbpq_1
+xsync2 run pd_sync clk_raw sync1 sync_rst_b vdd vss sg13g2_dfrbp_1
 xgate gclk clk_raw run vdd vss sg13g2_lgcp_1
 xrst seq_rst run rst_n vdd vss sg13g2_nand2_2
 

@@ -1,0 +1,18 @@
+* clock entry with a reset input behind a subcircuit that is no kit cell
+
+.subckt phases clk_in pd rst_n
++ gclk seq_rst pd_sync pd_b vdd vss
+* synchroniser
+xclk clk_raw clk_in vdd vss sg13g2_buf_1
+xpdb pd_b pd vdd vss sg13g2_inv_4
+xone one vdd vss sg13g2_tiehi
+xsync1 sync1 clk_raw one pd_b
++ vdd vss sg13g2_dfrbpq_1
+xsync2 run pd_sync clk_raw sync1 pd_b vdd vss
++ sg13g2_dfrbp_1
+xgate gclk clk_raw run vdd vss sg13g2_lgcp_1
+xdelay gclk_d gclk vdd vss rcdelay
+xrst seq_rst gclk_d rst_n vdd vss sg13g2_nand2_2
+* outside the entry
+xclkb gclk_b gclk vdd vss sg13g2_inv_1
+.ends
