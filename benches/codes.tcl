@@ -15,6 +15,25 @@ foreach vin_diff $inputs code $codes {
 }
 puts "code_error_lsb = [conversion::worst_error $codes $ideals]"
 
+# CPU time of the conversions, from the decks' own analysis time
+set seconds 0.0
+set logs [glob -nocomplain [file join $env(SIGNOFF_DIR) deck* run.log]]
+set timed 0
+foreach log $logs {
+    set channel [open $log]
+    if {[regexp -line {^Total analysis time \(seconds\) = (\S+)} [read $channel] -> time]} {
+        set seconds [expr {$seconds + $time}]
+        incr timed
+    }
+    close $channel
+}
+if {$timed == [llength $logs] && $timed > 0} {
+    puts [format "the decks' transient analyses took %.0f CPU-seconds, %.2f CPU-minutes a conversion" \
+        $seconds [expr {$seconds / 60.0 / [llength $inputs]}]]
+} else {
+    puts "no CPU time: [expr {[llength $logs] - $timed}] of [llength $logs] deck logs give no analysis time"
+}
+
 # the same inputs on the model, noise off, with this corner's block figures
 # A failure here leaves model_diff_lsb unprinted, which fails its row, and keeps the
 # transistor codes above.

@@ -17,6 +17,7 @@
 save v(vdd) v(valid) v(data9) v(data8) v(data7) v(data6) v(data5) v(data4) v(data3) v(data2) v(data1) v(data0)
 let stop = 1.85u + (conversions - 1) * 1u
 tran 1n $&stop uic
+rusage time
 if $?write_raw
   write conversion.raw
 end

@@ -58,8 +58,15 @@ eacrossp acrossp 0 sps gps 1
 eacrossn acrossn 0 sns gns 1
 
 * a first guess for Newton, as in the loop bench
-.nodeset v(outph)={vcm} v(outnh)={vcm} v(outps)={vcm} v(outns)={vcm}
-+ v(outpt)={vcm} v(outnt)={vcm} v(ibh)={vdd-0.6} v(ibs)={vdd-0.6} v(ibt)={vdd-0.6}
+.nodeset v(outph)={vcm} v(outnh)={vcm} v(xotah.o1a)=0.48 v(xotah.o1b)=0.48 v(xotah.za)=0.48 v(xotah.zb)=0.48
++ v(xotah.fa)={vdd-0.4} v(xotah.fb)={vdd-0.4} v(xotah.tail)=0.2 v(xotah.tcm)=0.2 v(xotah.na)=0.16 v(xotah.nb)=0.16
++ v(ibh)={vdd-0.6} v(xotah.vbn)=0.38 v(xotah.vcn)=0.52 v(xotah.vcp)={vdd-1} v(xotah.cmd)={vdd-0.75}
+.nodeset v(outpt)={vcm} v(outnt)={vcm} v(xotat.o1a)=0.48 v(xotat.o1b)=0.48 v(xotat.za)=0.48 v(xotat.zb)=0.48
++ v(xotat.fa)={vdd-0.4} v(xotat.fb)={vdd-0.4} v(xotat.tail)=0.2 v(xotat.tcm)=0.2 v(xotat.na)=0.16 v(xotat.nb)=0.16
++ v(ibt)={vdd-0.6} v(xotat.vbn)=0.38 v(xotat.vcn)=0.52 v(xotat.vcp)={vdd-1} v(xotat.cmd)={vdd-0.75}
+.nodeset v(outps)={vcm} v(outns)={vcm} v(xotas.o1a)=0.48 v(xotas.o1b)=0.48 v(xotas.za)=0.48 v(xotas.zb)=0.48
++ v(xotas.fa)={vdd-0.4} v(xotas.fb)={vdd-0.4} v(xotas.tail)=0.2 v(xotas.tcm)=0.2 v(xotas.na)=0.16 v(xotas.nb)=0.16
++ v(ibs)={vdd-0.6} v(xotas.vbn)=0.38 v(xotas.vcn)=0.52 v(xotas.vcp)={vdd-1} v(xotas.cmd)={vdd-0.75}
 
 .control
 set num_threads=1

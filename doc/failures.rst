@@ -269,3 +269,19 @@ noise goes roughly as kT/(beta Cc) times the excess factor, so the fix needs a l
 with a proportionally larger input pair, and quieter second-stage devices, without slowing the DAC
 steps at ss_cold. Seen in `signoff sim signoff/areto.toml model --corner tt` and in .noise runs of
 benches/integrator_noise.sp with the cells of that run.
+
+A resizing of the OTA for noise at the same currents was then tried on a copy of the project, and is
+not in this version yet because its converter runs have not been made. The PMOS reference unit went
+from 4 to 2 um (MB1, MB2, MB4), with M3 and M6 halved in width, so the fold and output sources run at a
+larger Vdsat and a lower gm/I. The input pair went to 60 um, the CMFB mirror to L = 0.4 um, Cc to
+2.6 pF and the nulling resistor to 0.92 kOhm, because at 1.46 kOhm the zero sat well below the second
+pole and the closed loop kept a shelf out to about 400 MHz that held most of the output noise. The
+hold noise fell from 175, 137 and 216 uV to 131, 107 and 159 uV at tt, ss_cold and ff_hot, with the
+loop gain, both phase margins, the OTA's own gain row (DRC and LVS of the redrawn OTA pass) and the
+first DAC step still within their limits; the first step at ss_cold (-0.23 %) is then the nearest to
+its limit. A larger Cc or a smaller resistor broke that step: with 4 pF the fold node slewed and the
+step read -2.8 % at ss_cold, and with the first stage scaled up by half it overshot to +1.0 %. Halving
+the noise at the same settling would take about four times the Cc with the fold and output currents
+raised to match, well beyond the power that is left. Seen in `signoff sim` runs of the loop, dac and
+integrator noise benches at the three corners on copies of the project, and `signoff run
+signoff/ota.toml` on the redrawn OTA.

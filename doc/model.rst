@@ -318,8 +318,10 @@ C2 grows by 1 %, so the DAC's full scale does too, and the sequence reads 1 % lo
 reference's SNDR rises as the amplitude falls, so the gain depends on this choice (see the results).
 
 ``make model`` compiles the model, ``make test-model`` runs tests/test_model.tcl and
-``make model-records`` writes the records under build/model/records with MODEL_PARAMS (default the
-budget file): linearity.txt from a ramp of 64 points per code, spectrum.txt and alpha_sweep.txt.
+``make model-records`` writes the records under build/model/records with MODEL_PARAMS, by default the
+parameters that the model bench wrote in the last sign-off run at tt (``make model-records
+MODEL_PARAMS=tests/cases/model_budget_noise.params`` gives the plan's budget): linearity.txt from a
+ramp of 64 points per code, spectrum.txt and alpha_sweep.txt.
 
 Results
 -------
@@ -354,14 +356,14 @@ the row says otherwise.
      - ``tclsh scripts/model.tcl cancel tests/cases/model_budget_noise.params -seed N``
    * - noise budget, ramp of 64 points per code
      - worst DNL 0.17 LSB, worst INL 0.16 LSB, no missing code
-     - ``make model-records`` (build/model/records/records.txt)
+     - ``make model-records MODEL_PARAMS=tests/cases/model_budget_noise.params`` (records.txt)
    * - noise budget, 4096-sample sine at -0.5 dBFS
      - SNDR 60.01 dB, SFDR 84.4 dB
-     - ``make model-records``
+     - the same run (spectrum.txt)
    * - noise budget, alpha 0 to 2 % in steps of 0.25 %, 0.99 of full scale
      - sequence between 59.67 and 60.44 dB, reference 60.35 dB at alpha 0 falling to 44.53 dB at 1 % and
        38.84 dB at 2 %
-     - ``make model-records`` (alpha_sweep.txt)
+     - the same run (alpha_sweep.txt)
    * - CPU time of 4096 conversions
      - 3.3 to 4.2 s user
      - ``vvp -n build/model/test/model.vvp +mode=sine +codes=FILE +model_params=FILE`` under

@@ -21,3 +21,4 @@ test-model:
 model-records:
 	@test -r $(MODEL_PARAMS) || { echo "no $(MODEL_PARAMS): run signoff first"; exit 1; }
 	tclsh scripts/model.tcl records $(MODEL_PARAMS) -folder build/model/records
+	python3 scripts/plot_records.py build/model/records doc

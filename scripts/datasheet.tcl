@@ -77,6 +77,8 @@ proc datasheet::source {row netlist} {
     if {[string match model.* $figure] || $figure eq "codes.model_diff_lsb"} {
         return "model"
     }
+    if {[string match logic.* $figure]} {return "RTL"}
+    if {[string match flow.* $figure]} {return "routed layout"}
     if {$netlist eq "layout"} {return "extracted"}
     return "schematic"
 }
