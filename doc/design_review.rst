@@ -176,8 +176,11 @@ short block runs at ss_cold and ff_hot. Its cases continue the numbering of the 
      - CI cannot carry the rest
      - Still open. Decks start in power-down from an initial state, convert four inputs back to
        back, use KLU and a phase generator with RC delays, and save only the probed nodes. The
-       extraction, and the tighter tolerance that two 'timestep too small' stops called for, took
-       back what that saved, so CI stays over its CPU budget (see the README).
+       extraction took back what that saved. The decks now share one setting (reltol 1e-3, trtol 2,
+       rshunt, a 1 ns TMAX for the codes and power decks), which costs a third less than reltol
+       3e-4 and gave the same codes at ss_cold. About 90 % of the time goes to evaluating the PSP
+       models, and most transistors sit in the phase generator, so CI stays over its CPU budget
+       (see the README).
      - the README's CPU section, from a clean-clone run; listed in signoff/pending
    * - 18: at ss_cold the codes read 4 LSB off.
      - breaks codes at ss_cold
@@ -185,8 +188,10 @@ short block runs at ss_cold and ff_hot. Its cases continue the numbering of the 
        node of the OTA, and with the bias at 55 % the recovery overshot past the end of the dump
        phase, so the first step read 0.43 % large. A longer nulling resistor (about 1.47 kOhm)
        damps the recovery without changing any current; the bias was kept after a larger one cost
-       loop gain at ff_hot. Still open: in the CI run after that change the codes at ss_cold read
-       up to 4 LSB off (tt and ff_hot 2 LSB).
+       loop gain at ff_hot. Still open: the codes at ss_cold read up to 4 LSB off (tt and ff_hot
+       2 LSB). The same codes came at reltol 1e-3 and 3e-4, and the model with the corner's block
+       figures reads within 1 LSB, while in one conversion at ss_cold every DAC step falls 1 to 7 %
+       short of its weight inside the converter.
      - row dac_first_step at every corner (against the sampled input); codes at ss_cold, listed in
        signoff/pending while it misses
    * - 19: ngspice lowercases the d_cosim path, so a clone under a path with capitals loaded no

@@ -369,6 +369,14 @@ the row says otherwise.
      - ``vvp -n build/model/test/model.vvp +mode=sine +codes=FILE +model_params=FILE`` under
        /usr/bin/time, ideal and budget files, two runs each
 
+With the block figures that the model bench took at tt in the clean-clone CI run that the README
+names (build/signoff/areto/spec/model/tt/model.params), ``make model-records`` gave a worst DNL of
+0.34 LSB and INL of 0.28 LSB with no missing code, 56.16 dB of SNDR and 81.0 dB of SFDR at -0.5 dBFS,
+and over alpha from 0 to 2 % at 0.99 of full scale a sequence between 56.3 and 56.5 dB against a
+reference that falls from 55.4 to 39.7 dB (doc/model_alpha.png, doc/model_spectrum.png,
+doc/model_linearity.png). The integrator's noise, about twice the plan's budget, holds the sequence
+there.
+
 The architecture's charge-level model gives 61.8 dB and 44.3 dB at alpha = 1 % without noise and
 60.3 dB and 44.3 dB with the budget's noise. With C2 · VREF held at its nominal value in place of the
 grown C2 (vref_v = 1 / 1.01), the model's sequence gives the same codes as that charge-level model for

@@ -1,4 +1,5 @@
 # Flow netlist of the sequencer as a subcircuit of kit cells
+source [file join [file dirname [info script]] clock_entry_verilog.tcl]
 
 namespace eval netlist_spice {
     variable root [file normalize [file join [file dirname [info script]] ..]]
@@ -13,30 +14,10 @@ namespace eval netlist_spice {
     variable supplies {VDD vdd VSS vss}
 }
 
-proc netlist_spice::slurp {path} {
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    return $text
-}
 
-# pin order of each cell in a SPICE library
+# pin order of each cell in a SPICE library, keyed by lower-case name
 proc netlist_spice::cell_pins {text} {
-    set cells [dict create]
-    set joined [regsub -all {\n\+} $text " "]
-    foreach line [split $joined \n] {
-        if {[regexp -nocase {^\s*\.subckt\s+(\S+)\s+(.*)$} $line -> name rest]} {
-            set pins {}
-            foreach word $rest {
-                if {[string first = $word] >= 0} {
-                    break
-                }
-                lappend pins $word
-            }
-            dict set cells $name $pins
-        }
-    }
-    return $cells
+    return [clock_entry::subckt_pins [clock_entry::spice_lines $text]]
 }
 
 # Verilog statements without comments or attributes
@@ -261,9 +242,9 @@ proc netlist_spice::main {argv} {
     }
     set kit [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
     set library [file join $kit ihp-sg13g2 libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]
-    set cells [cell_pins [slurp $library]]
+    set cells [cell_pins [clock_entry::slurp $library]]
     set source [dict get $options -netlist]
-    set text [subckt [parse [slurp $source]] $cells [dict get $options -name]]
+    set text [subckt [parse [clock_entry::slurp $source]] $cells [dict get $options -name]]
     set text "* written by scripts/netlist_spice.tcl from $source\n$text"
     set out [dict get $options -o]
     file mkdir [file dirname $out]

@@ -2,23 +2,7 @@
 source [file join [file dirname [info script]] .. benches logic.tcl]
 source [file join [file dirname [info script]] .. scripts clock_entry_verilog.tcl]
 
-set failures 0
-proc expect_equal {name got want} {
-    if {$got ne $want} {
-        puts "FAIL $name: got $got, want $want"
-        incr ::failures
-    } else {
-        puts "ok   $name"
-    }
-}
-proc expect_error {name script} {
-    if {[catch {uplevel 1 $script}]} {
-        puts "ok   $name"
-    } else {
-        puts "FAIL $name: no error"
-        incr ::failures
-    }
-}
+source [file join [file dirname [info script]] check.tcl]
 set cases [file join [file dirname [info script]] cases]
 
 # run of the planted redundant-sign fault, every conversion off

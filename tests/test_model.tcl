@@ -1,29 +1,13 @@
 # SNDR arithmetic, codes files and the real-number model against known answers
 source [file join [file dirname [info script]] .. scripts model.tcl]
 
-set failures 0
+source [file join [file dirname [info script]] check.tcl]
 proc expect_near {name got want tolerance} {
     if {![string is double -strict $got] || abs($got - $want) > $tolerance} {
         puts "FAIL $name: got $got, want $want within $tolerance"
         incr ::failures
     } else {
         puts "ok   $name ([format %.3f $got])"
-    }
-}
-proc expect_equal {name got want} {
-    if {$got ne $want} {
-        puts "FAIL $name: got $got, want $want"
-        incr ::failures
-    } else {
-        puts "ok   $name"
-    }
-}
-proc expect_error {name script} {
-    if {[catch {uplevel 1 $script}]} {
-        puts "ok   $name"
-    } else {
-        puts "FAIL $name: no error"
-        incr ::failures
     }
 }
 proc check {name script} {

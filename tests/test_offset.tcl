@@ -1,21 +1,13 @@
 # arithmetic of the offset bench
 source [file join [file dirname [info script]] .. benches offset.tcl]
 
-set failures 0
+source [file join [file dirname [info script]] check.tcl]
 proc expect_near {name got want {tolerance 1e-9}} {
     if {abs($got - $want) > $tolerance * max(1.0, abs($want))} {
         puts "FAIL $name: got $got, want $want"
         incr ::failures
     } else {
         puts "ok   $name"
-    }
-}
-proc expect_error {name script} {
-    if {[catch {uplevel 1 $script}]} {
-        puts "ok   $name"
-    } else {
-        puts "FAIL $name: no error"
-        incr ::failures
     }
 }
 proc slurp {path} {
