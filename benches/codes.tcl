@@ -41,10 +41,8 @@ proc model_codes {inputs_file} {
     set folder [file join $::env(SIGNOFF_DIR) model]
     file mkdir $folder
     set figures [model_bench::block_figures $folder {frontend threshold loop}]
-    set params [model_bench::parameters $figures 0]
-    set params_file [model::write_params [file join $folder model.params] $params]
-    set options [model::options [list -folder [file join $folder model]]]
-    return [model::dc_codes [model::compile [dict get $options folder]] $params_file $inputs_file $options]
+    lassign [model_bench::compiled $folder [model_bench::parameters $figures 0]] vvp params_file options
+    return [model::dc_codes $vvp $params_file $inputs_file $options]
 }
 
 if {[catch {model_codes $inputs_file} model_codes]} {

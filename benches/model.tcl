@@ -99,14 +99,18 @@ proc model_bench::parameters {figures with_noise} {
     return $params
 }
 
+# parameter file and compiled model in a run folder, as {vvp params_file options}
+proc model_bench::compiled {folder params} {
+    set params_file [model::write_params [file join $folder model.params] $params]
+    set options [model::options [list -folder [file join $folder model]]]
+    return [list [model::compile [dict get $options folder]] $params_file $options]
+}
+
 proc model_bench::main {} {
     set folder $::env(SIGNOFF_DIR)
     set figures [block_figures $folder {frontend threshold loop comparator noise}]
     set params [parameters $figures 1]
-    set params_file [model::write_params [file join $folder model.params] $params]
-
-    set options [model::options [list -folder [file join $folder model]]]
-    set vvp [model::compile [dict get $options folder]]
+    lassign [compiled $folder $params] vvp params_file options
     set sndr [model::sine_sndr_db $vvp $params_file $options]
     lassign [model::cancel $vvp $params_file $options] sequence reference gain
 
