@@ -8,19 +8,21 @@ CELLS    := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
 MAGICRC  := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
-LAYOUTS  := $(patsubst layout/%.tcl,build/layout/%.gds,$(filter-out layout/common.tcl,$(wildcard layout/*.tcl)))
+LAYOUT_SCRIPTS := layout/common.tcl layout/pex.tcl layout/pex_nets.tcl
+LAYOUTS  := $(patsubst layout/%.tcl,build/layout/%.gds,$(filter-out $(LAYOUT_SCRIPTS),$(wildcard layout/*.tcl)))
+PEXES    := $(LAYOUTS:build/layout/%.gds=build/pex/%.spice)
 
-.PHONY: all netlist rtl layout layout-png test plot crossings datasheet clean
+.PHONY: all netlist rtl layout pex layout-png test plot crossings datasheet clean
 .DELETE_ON_ERROR:
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 # eight-input conversion at typical, printed as a table
-all: netlist rtl
+all: netlist rtl pex
 	signoff sim signoff/areto.toml codes --corner tt
 	@sed -n '/^vin (V)/,/^code_error_lsb/p;/^model_diff_lsb/p' build/signoff/areto.sim.codes/spec/codes/tt/command.log
 
-test: netlist rtl layout build/flow/sequencer.spice
+test: netlist rtl layout pex build/flow/sequencer.spice
 	tclsh tests/test_conversion.tcl
 	tclsh tests/test_offset.tcl
 	tclsh tests/test_benches.tcl
@@ -41,8 +43,21 @@ build/layout/%.gds: layout/%.tcl layout/common.tcl layout/ota_extblock.py
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null
 	@test -s $@ || { echo "$< wrote no $@"; exit 1; }
 
+pex: $(PEXES)
+
+# Each drawn cell with its capacitances and its parallel fingers merged, for the benches
+# (extracted in signoff/*.toml). Magic and netgen also exit 0 on a script error, so the
+# netlists are removed first and checked after.
+build/pex/%.spice: build/layout/%.gds build/netlist/%.spice layout/pex.tcl layout/pex_nets.tcl
+	@mkdir -p build/pex
+	@rm -f $@ build/pex/$*/$*.spice
+	CELL=$* magic -dnull -noconsole -rcfile $(MAGICRC) layout/pex.tcl </dev/null
+	@test -s build/pex/$*/$*.spice || { echo "layout/pex.tcl wrote no build/pex/$*/$*.spice"; exit 1; }
+	CELL=$* netgen -batch source layout/pex_nets.tcl
+	@test -s $@ || { echo "layout/pex_nets.tcl wrote no $@"; exit 1; }
+
 # each block's shortest bench at the crossings of the ranges, outside CI (doc/crossings.rst)
-crossings: netlist rtl layout
+crossings: netlist rtl layout pex
 	tclsh scripts/crossings.tcl
 
 # doc/datasheet_tables.rst and build/results.md from the values.csv of the last sign-off run;

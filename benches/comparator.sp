@@ -26,18 +26,20 @@ xdut inp inn clk q q_b vdd 0 comparator
 * integrator outputs: about 2 pF driven through the OTA's output resistance
 * Differential inputs per strobe: -0.5 V, +0.1 mV, -0.1 mV, +0.5 V, -0.1 mV, +0.1 mV,
 * -0.5 V, +10 mV, -10 mV, +0.1 mV, -0.1 mV, so every strobe flips q.
+* The small ones sit about vos, which the model bench sets to a mismatch sample's threshold.
+.param vos=0
 vp sp 0 pwl(
-+ 0 {vcm-0.25} 175n {vcm-0.25} 176n {vcm+50u} 225n {vcm+50u} 226n {vcm-50u}
-+ 325n {vcm-50u} 326n {vcm+0.25} 375n {vcm+0.25} 376n {vcm-50u}
-+ 475n {vcm-50u} 476n {vcm+50u} 525n {vcm+50u} 526n {vcm-0.25}
-+ 575n {vcm-0.25} 576n {vcm+5m} 625n {vcm+5m} 626n {vcm-5m}
-+ 675n {vcm-5m} 676n {vcm+50u} 775n {vcm+50u} 776n {vcm-50u} )
++ 0 {vcm-0.25} 175n {vcm-0.25} 176n {vcm+vos/2+50u} 225n {vcm+vos/2+50u} 226n {vcm+vos/2-50u}
++ 325n {vcm+vos/2-50u} 326n {vcm+0.25} 375n {vcm+0.25} 376n {vcm+vos/2-50u}
++ 475n {vcm+vos/2-50u} 476n {vcm+vos/2+50u} 525n {vcm+vos/2+50u} 526n {vcm-0.25}
++ 575n {vcm-0.25} 576n {vcm+vos/2+5m} 625n {vcm+vos/2+5m} 626n {vcm+vos/2-5m}
++ 675n {vcm+vos/2-5m} 676n {vcm+vos/2+50u} 775n {vcm+vos/2+50u} 776n {vcm+vos/2-50u} )
 vn sn 0 pwl(
-+ 0 {vcm+0.25} 175n {vcm+0.25} 176n {vcm-50u} 225n {vcm-50u} 226n {vcm+50u}
-+ 325n {vcm+50u} 326n {vcm-0.25} 375n {vcm-0.25} 376n {vcm+50u}
-+ 475n {vcm+50u} 476n {vcm-50u} 525n {vcm-50u} 526n {vcm+0.25}
-+ 575n {vcm+0.25} 576n {vcm-5m} 625n {vcm-5m} 626n {vcm+5m}
-+ 675n {vcm+5m} 676n {vcm-50u} 775n {vcm-50u} 776n {vcm+50u} )
++ 0 {vcm+0.25} 175n {vcm+0.25} 176n {vcm-vos/2-50u} 225n {vcm-vos/2-50u} 226n {vcm-vos/2+50u}
++ 325n {vcm-vos/2+50u} 326n {vcm-0.25} 375n {vcm-0.25} 376n {vcm-vos/2+50u}
++ 475n {vcm-vos/2+50u} 476n {vcm-vos/2-50u} 525n {vcm-vos/2-50u} 526n {vcm+0.25}
++ 575n {vcm+0.25} 576n {vcm-vos/2-5m} 625n {vcm-vos/2-5m} 626n {vcm-vos/2+5m}
++ 675n {vcm-vos/2+5m} 676n {vcm-vos/2-50u} 775n {vcm-vos/2-50u} 776n {vcm-vos/2+50u} )
 rsp sp op 200
 rsn sn on 200
 cop op 0 2p

@@ -45,6 +45,8 @@ Benpair en_pair 0 v = {window(start_a + 100n, start_a + 150n) + window(start_b +
 Bq q 0 v = {window(0, start_b)}
 
 * switch controls, each through the output resistance of a driver
+* The share and dump switches close with the early phase and open with the late one, as the
+* phase generator's wide phases drive them.
 .param rdrive=300
 .subckt control level y y_b vdd
 Bpos pos 0 v = {v(vdd) * v(level)}
@@ -55,8 +57,8 @@ Rneg neg y_b {rdrive}
 
 Bpre pre 0 v = {v(en_rst) * (v(p1) + v(p2))}
 Bt2v t2v 0 v = {v(p1e) * (v(en_pair) * v(q) + v(en_rst)) + v(p2e) * (v(en_pair) * (1 - v(q)) + v(en_rst))}
-Bb2v b2v 0 v = {v(p2) * v(en_pair)}
-Bsh sh 0 v = {v(p1) * v(en_pair)}
+Bb2v b2v 0 v = {max(v(p2e), v(p2)) * v(en_pair)}
+Bsh sh 0 v = {max(v(p1e), v(p1)) * v(en_pair)}
 Bin in 0 v = {v(p1e) * v(en_pair) * (1 - v(q))}
 Bx x 0 v = {v(p2e) * v(en_pair) * v(q)}
 Bb1v b1v 0 v = {v(en_rst) * (v(p1e) + v(p2e))}
@@ -108,17 +110,25 @@ Cload_n outn 0 150f
 set num_threads=1
 save v(outp) v(outn) v(vcm) v(vrefp) v(vrefn) i(vrefp) i(vrefn)
 + v(xcore.xdac.b1p) v(xcore.xdac.b2p) v(xcore.xdac.b1n) v(xcore.xdac.b2n)
++ v(xcore.xdac.t2p) v(xcore.xdac.t2n)
 tran 0.2n 800n 0 1n
 
-* share of conversion A, C2's top at VCM: before the share switch closes, and at the end of phi1
-let before = 300n + 102.4n
+* share of conversion A, C2's top at VCM: before the share switch closes with the early phase, and
+* at the end of phi1
+* C2's top plate floats off VCM by the precharge switch's kick until its VCM switch closes with the
+* share, so C2's charge is read as its bottom voltage with the top plate at VCM.
+let before = 300n + 101.2n
 let after = 300n + 123.8n
+meas tran vcm_0 find v(vcm) at=$&before
 foreach side p n
   meas tran b1_{$side}_0 find v(xcore.xdac.b1{$side}) at=$&before
   meas tran b2_{$side}_0 find v(xcore.xdac.b2{$side}) at=$&before
+  meas tran t2_{$side}_0 find v(xcore.xdac.t2{$side}) at=$&before
   meas tran b_{$side} find v(xcore.xdac.b2{$side}) at=$&after
   meas tran b1_{$side} find v(xcore.xdac.b1{$side}) at=$&after
 end
+let b2_p_0 = b2_p_0 - (t2_p_0 - vcm_0)
+let b2_n_0 = b2_n_0 - (t2_n_0 - vcm_0)
 let share_p = (b_p - b1_p_0) / (b2_p_0 - b1_p_0)
 let share_n = (b_n - b1_n_0) / (b2_n_0 - b1_n_0)
 let alpha_p = 2 * share_p - 1

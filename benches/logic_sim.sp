@@ -100,7 +100,7 @@ shell test -r sequencer.vvp || kill ${PPID}
 
 * The time step is left to the circuit's edges. Capping it at 10 ps moved the gaps by less than
 * 1 ps at ff_hot and cost three times the CPU time.
-save vdd i_rst i_os
+save vdd i_rst i_os xphases.p1e xphases.p2e xphases.p1w xphases.p2w
 tran 1n 190n
 
 let half = 0.5 * v(vdd)[0]
@@ -111,6 +111,7 @@ let half = 0.5 * v(vdd)[0]
 * the gap of the next half cycle.
 let gap12 = 1
 let gap21 = 1
+let gap_wide = 1
 let phase1_end = 1
 foreach from 155e-9 180e-9
   let early_fall = -1
@@ -133,13 +134,31 @@ foreach from 155e-9 180e-9
   else
     let gap21 = min(gap21, early_rise - late_fall)
   end
+
+  * The share and dump drives fall with the wide phase, one gate after the late phase.
+  let wide_fall = -1
+  let other_rise = -1
+  if phase1_end
+    meas tran wide_fall when v(xphases.p1w)=$&half fall=1 from=$&early_fall
+    meas tran other_rise when v(xphases.p2e)=$&half rise=1 from=$&early_fall
+  else
+    meas tran wide_fall when v(xphases.p2w)=$&half fall=1 from=$&early_fall
+    meas tran other_rise when v(xphases.p1e)=$&half rise=1 from=$&early_fall
+  end
+  if (wide_fall eq -1) or (other_rise eq -1)
+    echo "phases: no wide phase edge after $from s, no figures"
+    quit 1
+  end
+  let gap_wide = min(gap_wide, other_rise - wide_fall)
 end
 
 let gap12_ns = gap12 * 1e9
 let gap21_ns = gap21 * 1e9
-let gap_ns = min(gap12, gap21) * 1e9
+let gap_wide_ns = gap_wide * 1e9
+let gap_ns = min(min(gap12, gap21), gap_wide) * 1e9
 echo "gap12_ns = $&gap12_ns"
 echo "gap21_ns = $&gap21_ns"
+echo "gap_wide_ns = $&gap_wide_ns"
 echo "gap_ns = $&gap_ns"
 .endc
 .end

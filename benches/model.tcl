@@ -38,7 +38,15 @@ proc model_bench::block_figures {folder which} {
     set figures [dict create]
     foreach block $which {
         lassign [dict get $decks $block] body title options
-        offset::write_deck [file join $folder $block.sp] $title [file join $root benches $body] $options
+
+        # The comparator deck strobes about the sample's own threshold, which would otherwise
+        # stop every decision of a sample with an offset.
+        set params {}
+        if {$block eq "comparator" && [dict exists $figures comparator_threshold_mv]} {
+            set params [list vos [expr {[dict get $figures comparator_threshold_mv] / 1e3}]]
+        }
+        offset::write_deck [file join $folder $block.sp] $title [file join $root benches $body] \
+            $options $params
         set log [offset::simulate $folder $block.sp]
         foreach name [dict get $names $block] {
             dict set figures $name [offset::figure $log $name]

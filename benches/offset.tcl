@@ -54,11 +54,18 @@ proc offset::total {parts} {
 }
 
 # deck of one block, with the corner's header and the cells signoff hands over
-proc offset::write_deck {path title body_file {options {}}} {
+proc offset::write_deck {path title body_file {options {}} {params {}}} {
     variable root
     set channel [open $body_file]
     set body [read $channel]
     close $channel
+
+    # a deck's own '.param NAME=VALUE' line takes the value given here
+    dict for {name value} $params {
+        if {![regsub -line "^\\.param $name=\\S+\$" $body ".param $name=$value" body]} {
+            error "[file tail $body_file] has no '.param $name=' line"
+        }
+    }
 
     # the block deck's own title line gives way to this deck's
     set body [join [lrange [split $body \n] 1 end] \n]

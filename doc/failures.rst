@@ -270,18 +270,71 @@ with a proportionally larger input pair, and quieter second-stage devices, witho
 steps at ss_cold. Seen in `signoff sim signoff/areto.toml model --corner tt` and in .noise runs of
 benches/integrator_noise.sp with the cells of that run.
 
-A resizing of the OTA for noise at the same currents was then tried on a copy of the project, and is
-not in this version yet because its converter runs have not been made. The PMOS reference unit went
-from 4 to 2 um (MB1, MB2, MB4), with M3 and M6 halved in width, so the fold and output sources run at a
-larger Vdsat and a lower gm/I. The input pair went to 60 um, the CMFB mirror to L = 0.4 um, Cc to
-2.6 pF and the nulling resistor to 0.92 kOhm, because at 1.46 kOhm the zero sat well below the second
-pole and the closed loop kept a shelf out to about 400 MHz that held most of the output noise. The
-hold noise fell from 175, 137 and 216 uV to 131, 107 and 159 uV at tt, ss_cold and ff_hot, with the
-loop gain, both phase margins, the OTA's own gain row (DRC and LVS of the redrawn OTA pass) and the
-first DAC step still within their limits; the first step at ss_cold (-0.23 %) is then the nearest to
-its limit. A larger Cc or a smaller resistor broke that step: with 4 pF the fold node slewed and the
-step read -2.8 % at ss_cold, and with the first stage scaled up by half it overshot to +1.0 %. Halving
-the noise at the same settling would take about four times the Cc with the fold and output currents
-raised to match, well beyond the power that is left. Seen in `signoff sim` runs of the loop, dac and
-integrator noise benches at the three corners on copies of the project, and `signoff run
-signoff/ota.toml` on the redrawn OTA.
+A resizing of the OTA for noise at the same currents followed, and was taken out again (see the next
+entry). The PMOS
+reference unit went from 4 to 2 um (MB1, MB2, MB4), with M3 and M6 halved in width, so the fold and
+output sources run at a larger Vdsat and a lower gm/I. The input pair went to 60 um, the CMFB mirror to
+L = 0.4 um, Cc to 2.6 pF and the nulling resistor to 0.92 kOhm, because at 1.46 kOhm the zero sat well
+below the second pole and the closed loop kept a shelf out to about 400 MHz that held most of the output
+noise. The hold noise fell from 175, 137 and 216 uV to 131, 107 and 159 uV at tt, ss_cold and ff_hot.
+The model then gives 56.90 dB of SNDR and 11.8 dB of cancellation gain at tt (57.11 and 56.06 dB of SNDR
+at ss_cold and ff_hot), still short of the specification. The redrawn OTA passes DRC and LVS, keeps
+76.1 dB of open-loop gain at ss_cold and takes 12,895 um2. The loop gain (69.3, 72.1 and 66.6 dB), the
+phase margins (at least 73.8 degrees differential and 66.1 degrees common mode) and the first DAC step
+(+0.19, -0.23 and +0.17 %) stay within their limits, and the first step at ss_cold is the nearest to its
+limit. A larger Cc or a smaller resistor broke that step: with 4 pF the fold node slewed and the step
+read -2.8 % at ss_cold, and with the first stage scaled up by half it overshot to +1.0 %. Halving the
+noise at the same settling would take about four times the Cc with the fold and output currents raised
+to match, well beyond the power that is left. Seen in `signoff run signoff/ota.toml` and in `signoff sim
+signoff/areto.toml` runs of the loop, dac and model benches at the three corners, where the model bench
+runs benches/integrator_noise.sp. The 4 pF and scaled-up trials were run on copies of the project.
+
+DAC steps short from unsettled transfers
+----------------------------------------
+
+Every DAC step inside the converter comes out short of its weight, and the shortfall grows from the
+first bit pair to the last. In one conversion of -40.5 mV at ss_cold the steps read 245.96, -121.99,
+-60.97, -28.97, 14.86 and -7.28 mV against 250, -125, -62.5, -31.25, 15.63 and -7.81 (1.6 to 7 %
+short), and at tt 1.0 to 4 % short. The integrator is still settling when C2's top-plate switch opens
+(at ss_cold its output moves 84.6, 177.5 and 204.4 mV at 5 ns intervals before the switch opens, a time
+constant of about 4 ns), and the part of the transfer still on C2's top plate leaves with C2. Because
+C2 keeps the remainder that the next pair starts from, the loss compounds pair by pair, and the input
+transfer, which has all of cycle 1, loses less. Decks at reltol 1e-4 and at trtol 1 moved the residues
+at the strobes by less than 0.07 mV, so the simulator is not the cause.
+
+The share and dump switches on the DAC's bottom side closed with the late phase, about 2 ns after the
+top-plate switches, so the transfers had about 19.5 ns at ss_cold against the 21.5 ns that the dac
+bench's ideal phases gave them. They now close with the early phase and still open with the late one
+(the wide phases of the phase generator), which took 0.3 to 0.5 % off each step's shortfall at ss_cold
+and brought the codes at ss_cold from 4 to 3 LSB off.
+The phases bench now also measures the gap after a wide phase (1.16 ns at ff_hot). The OTA resized for
+noise (previous entry) has 2.6 pF of Cc, which slows these transfers: with it the codes at ss_cold read
+8 LSB off, and 5 LSB with the wide phases, against 4 LSB with the 2 pF OTA, so that resizing was taken
+out again. The model settles each transfer with the loop bench's time constant but keeps what has not
+settled for the next phase, so it does not show this loss, which is much of the model_agreement miss.
+A shorter closed-loop time constant at ss_cold (about 2.5 ns for 0.05 % in 20 ns) needs more OTA
+current than the beta multiplier gives there. Seen in conversion decks at ss_cold and tt with the VG,
+the OTA inputs and outputs, the DAC nodes and the drives probed, and in codes decks at all three corners.
+
+Looser simulator settings for CPU time
+--------------------------------------
+
+Two settings that cut a conversion deck's CPU time were tried on the eight inputs and rejected.
+Trapezoidal integration with trtol 7 halved the time but converted -0.4497 V at ss_cold to 63 against
+51 and stopped one deck with 'timestep too small'. chgtol 1e-13 cut 37 % and read codes up to 16 LSB
+off at tt. The time goes to evaluating the transistor models at the edges of every half cycle (about
+340 of 400 time points of a cycle fall in the 5 ns after each clock edge), and 428 of the 587
+transistors sit in the phase generator and drivers. The drawn cells are now simulated from the
+project's own extraction with parallel fingers merged (layout/pex.tcl), which cut the OTA from 162 to
+38 transistor models and a codes deck's CPU time by 15 % at the same codes within 1 LSB. Seen in
+stand-alone runs of the conversion deck at tt and ss_cold.
+
+Comparator deck under mismatch
+------------------------------
+
+At every mismatch sample the model bench got no comparator noise, because the comparator deck strobes
+at +-0.1 mV and a sample's offset keeps every such decision on one side ('no decision within the
+strobe'). The model bench now centres the deck's small strobes on the sample's threshold from the
+comparator threshold deck, and the mismatch samples give their SNDR (53.4 and 55.3 dB on the first two
+samples at tt, where the OTA's residual offset after storage reaches 0.76 mV). Seen in `signoff sim
+signoff/areto.toml model --corner tt --samples 2`.

@@ -55,6 +55,12 @@ xbuf1 p1 p1_d vdd vss sg13g2_buf_4
 xlate2 p2_d p2e vdd vss rcdelay length=26.6u
 xbuf2 p2 p2_d vdd vss sg13g2_buf_4
 
+* wide phases, rising with the early phase and falling with the late one
+* The DAC's bottom-side switches close with the top-plate switches, so a share or dump has the
+* whole phase to settle, and still open after them.
+xwide1 p1w p1e p1 vdd vss sg13g2_or2_1
+xwide2 p2w p2e p2 vdd vss sg13g2_or2_1
+
 * non-overlap gap, from each late phase back to the other phase's set gate
 * 24 kOhm keeps the gap above 1 ns at ff_hot (1.23 ns there).
 xgap1 fb1 p1 vdd vss rcdelay length=46u
@@ -81,11 +87,11 @@ xt2v x_t2v p1e t2v_1 p2e t2v_2 vdd vss sg13g2_a22oi_1
 xt2vo x_t2v d_t2v d_t2v_b vdd vss driver
 
 xb2v2 b2v_2 dmp2 dmx2 vdd vss sg13g2_or2_1
-xb2v x_b2v p2 b2v_2 vdd vss sg13g2_nand2_1
+xb2v x_b2v p2w b2v_2 vdd vss sg13g2_nand2_1
 xb2vo x_b2v d_b2v d_b2v_b vdd vss driver
 
 xsh2 sh_2 shb2 shr2 vdd vss sg13g2_or2_1
-xsh x_sh p1 sha1 p2 sh_2 vdd vss sg13g2_a22oi_1
+xsh x_sh p1w sha1 p2w sh_2 vdd vss sg13g2_a22oi_1
 xsho x_sh d_sh d_sh_b vdd vss driver
 
 xin1 in_1 sha1 q_b vdd vss sg13g2_and2_1
