@@ -37,8 +37,9 @@ block's shortest bench was run once, outside CI, at four crossings:
 The runs use the project's own cells, benches and rows with these corners in place of the locked ones,
 so each figure is held to the same limit as in CI. `make crossings` (scripts/crossings.tcl) writes the
 configuration under build/crossings and runs the benches there. The table below is from that command
-on 2026-12-21, after the OTA changes described in the design failures, with the DAC, the OTA and the
-feedback cell extracted. It took 22.6 CPU-minutes.
+on 2026-12-21 at commit 4cd7b03, with the share and dump switches on the wide phases and the DAC, the
+OTA and the feedback cell simulated from the project's own extraction (build/pex). It took 14.3
+CPU-minutes, measured with /usr/bin/time.
 
 .. list-table::
    :header-rows: 1
@@ -64,10 +65,10 @@ feedback cell extracted. It took 22.6 CPU-minutes.
      - 2.80
      - 1.40
    * - non_overlap (at least 1 ns)
-     - 1.75
-     - 1.37
-     - 2.13
-     - 1.66
+     - 1.63
+     - 1.28
+     - 2.01
+     - 1.60
    * - bias_startup (at most 0.5 us)
      - 0.090
      - 0.087
@@ -89,15 +90,15 @@ feedback cell extracted. It took 22.6 CPU-minutes.
      - 75.7
      - 65.0
    * - dac_first_step (within 0.3 %)
-     - +0.14
+     - +0.15
      - +0.19
-     - -0.22
-     - **+0.43, missed**
+     - -0.15
+     - **+0.36, missed**
    * - dac_alpha, one nominal run (within 1 %)
-     - -0.026
-     - -0.087
-     - -0.008
-     - -0.119
+     - +0.148
+     - -0.068
+     - +0.092
+     - +0.001
    * - ota_gain (at least 66.4 dB)
      - 75.0
      - 71.9
@@ -119,7 +120,10 @@ and 58.5 dB (ss_hot), the OTA's own gain at 65.6 dB (ss_hot) and the common-mode
 57.4 degrees (ff_cold_wcs). The OTA's cascode bias and the nulling resistor were mended for them (see
 the design failures), and the loop, OTA and DAC rows were run again at the three locked corners.
 
-One row still misses: the first DAC step at ff_cold_wcs reads 0.43 % large against the sampled input.
-At ss_cold the same error came from the integrator's recovery after a DAC step, and the longer nulling
-resistor mended it there; at fast and cold with slow passives the recovery has not been looked at yet.
-It stands in signoff/pending.
+One row still misses: the first DAC step at ff_cold_wcs reads 0.36 % large against the sampled input
+(0.43 % before the wide phases). At ss_cold the same error came from the integrator's recovery after a
+DAC step, and the longer nulling resistor mended it there. With the 2.6 pF OTA that was tried and taken
+out (see the design failures), waveforms at fast and cold with slow passives showed the output still
+0.6 mV beyond its settled value when the bench reads it, about 0.1 % of the figure; the OTA as drawn
+has not been looked at there. The non_overlap row now also covers the wide phases, which is why it reads about 0.1 ns lower
+than in the table before them. The miss stands in signoff/pending.

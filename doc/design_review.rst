@@ -188,12 +188,15 @@ short block runs at ss_cold and ff_hot. Its cases continue the numbering of the 
        node of the OTA, and with the bias at 55 % the recovery overshot past the end of the dump
        phase, so the first step read 0.43 % large. A longer nulling resistor (about 1.47 kOhm)
        damps the recovery without changing any current; the bias was kept after a larger one cost
-       loop gain at ff_hot. Still open: the codes at ss_cold read up to 4 LSB off (tt and ff_hot
-       2 LSB). The same codes came at reltol 1e-3 and 3e-4, and the model with the corner's block
-       figures reads within 1 LSB, while in one conversion at ss_cold every DAC step falls 1 to 7 %
-       short of its weight inside the converter.
-     - row dac_first_step at every corner (against the sampled input); codes at ss_cold, listed in
-       signoff/pending while it misses
+       loop gain at ff_hot. The DAC steps inside the converter fall short because each transfer
+       is still settling when C2's top-plate switch opens, and the loss compounds through the
+       remainder that C2 carries to the next pair. The slow tails come from the DAC's mid-rail
+       switches at ss_cold, not from the OTA's current. The share and dump switches now close with
+       the early phase, which brought the codes at ss_cold from 4 to 3 LSB. Still open: the
+       mid-rail switches need sizing for ss_cold, and the model does not yet lose the unsettled
+       charge with C2.
+     - row dac_first_step at every corner (against the sampled input); row non_overlap also over
+       the wide phases; codes at ss_cold, listed in signoff/pending while it misses
    * - 19: ngspice lowercases the d_cosim path, so a clone under a path with capitals loaded no
        sequencer and some decks hung.
      - a first make fails or hangs

@@ -312,9 +312,18 @@ noise (previous entry) has 2.6 pF of Cc, which slows these transfers: with it th
 8 LSB off, and 5 LSB with the wide phases, against 4 LSB with the 2 pF OTA, so that resizing was taken
 out again. The model settles each transfer with the loop bench's time constant but keeps what has not
 settled for the next phase, so it does not show this loss, which is much of the model_agreement miss.
-A shorter closed-loop time constant at ss_cold (about 2.5 ns for 0.05 % in 20 ns) needs more OTA
-current than the beta multiplier gives there. Seen in conversion decks at ss_cold and tt with the VG,
-the OTA inputs and outputs, the DAC nodes and the drives probed, and in codes decks at all three corners.
+More OTA current does not shorten the slow tails. On a copy with the 2.6 pF OTA and the wide phases,
+twice the bias current raised the loop's unity-gain frequency at ss_cold from 26 to 44 MHz but moved no
+step by more than 0.6 mV, and the conversion still read 473 against 470. The tails come from the DAC's
+switches near mid-rail at ss_cold: in a share with C2's top at VCM, where no OTA is in the path, the P
+side still settles with about 5 ns and leaves 3.1 mV between b1 and b2, because only the share switch's
+PMOS conducts between 0.6 and 0.8 V, and in a dump C2's bottom node returns to VCM with about 4 ns.
+Doubling the share, dump, VG and top-plate switches brought the conversion to 470 but moved the dac
+bench's first step at ss_cold to +0.67 %, so the mid-rail switches need sizing for ss_cold (a longer
+channel for a lower threshold, or a boosted drive) with the dac bench and the codes at every corner.
+Seen in conversion decks at ss_cold and tt with the VG, the OTA inputs and outputs, the DAC nodes and the
+drives probed, in codes decks at all three corners, and in copies of the loop and dac decks with
+resized cells.
 
 Looser simulator settings for CPU time
 --------------------------------------
@@ -335,6 +344,8 @@ Comparator deck under mismatch
 At every mismatch sample the model bench got no comparator noise, because the comparator deck strobes
 at +-0.1 mV and a sample's offset keeps every such decision on one side ('no decision within the
 strobe'). The model bench now centres the deck's small strobes on the sample's threshold from the
-comparator threshold deck, and the mismatch samples give their SNDR (53.4 and 55.3 dB on the first two
-samples at tt, where the OTA's residual offset after storage reaches 0.76 mV). Seen in `signoff sim
-signoff/areto.toml model --corner tt --samples 2`.
+comparator threshold deck, and the mismatch samples give their SNDR. In the CI run of 4cd7b03 nine of
+the ten samples gave 44.9 to 53.7 dB, well below the nominal 56.2 dB, because the OTA's residual offset
+after storage reaches 1.5 to 2.4 mV in the worst samples (the plan holds the VG within 0.2 mV), and the
+tenth sample's loop deck stopped with 'timestep too small'. Seen in `signoff sim signoff/areto.toml model
+--corner tt --samples 2` and in that CI run.

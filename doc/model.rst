@@ -371,9 +371,9 @@ the row says otherwise.
 
 With the block figures that the model bench took at tt in the clean-clone CI run that the README
 names (build/signoff/areto/spec/model/tt/model.params), ``make model-records`` gave a worst DNL of
-0.34 LSB and INL of 0.28 LSB with no missing code, 56.16 dB of SNDR and 81.0 dB of SFDR at -0.5 dBFS,
-and over alpha from 0 to 2 % at 0.99 of full scale a sequence between 56.3 and 56.5 dB against a
-reference that falls from 55.4 to 39.7 dB (doc/model_alpha.png, doc/model_spectrum.png,
+0.34 LSB and INL of 0.32 LSB with no missing code, 56.21 dB of SNDR and 79.4 dB of SFDR at -0.5 dBFS,
+and over alpha from 0 to 2 % at 0.99 of full scale a sequence between 56.3 and 56.6 dB against a
+reference that falls from 55.5 to 39.2 dB (doc/model_alpha.png, doc/model_spectrum.png,
 doc/model_linearity.png). The integrator's noise, about twice the plan's budget, holds the sequence
 there.
 
