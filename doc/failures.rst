@@ -312,6 +312,10 @@ noise (previous entry) has 2.6 pF of Cc, which slows these transfers: with it th
 8 LSB off, and 5 LSB with the wide phases, against 4 LSB with the 2 pF OTA, so that resizing was taken
 out again. The model settles each transfer with the loop bench's time constant but keeps what has not
 settled for the next phase, so it does not show this loss, which is much of the model_agreement miss.
+Letting C2 take its share of the unsettled charge when it leaves the VG, tried on the model with the
+ss_cold block figures of the CI run of 4cd7b03, moved one of the eight codes by 1 LSB, because with the
+OTA's time constant alone (3 to 5 ns) little is left after 23 ns; the model also needs the time
+constant of the mid-rail switches, which no block bench measures yet.
 More OTA current does not shorten the slow tails. On a copy with the 2.6 pF OTA and the wide phases,
 twice the bias current raised the loop's unity-gain frequency at ss_cold from 26 to 44 MHz but moved no
 step by more than 0.6 mV, and the conversion still read 473 against 470. The tails come from the DAC's
