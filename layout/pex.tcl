@@ -7,13 +7,12 @@ file mkdir $work
 file delete {*}[glob -nocomplain -directory $work *.spice *.ext]
 
 # ports in the schematic's order
-set netlist [open build/netlist/$cell.spice]
-set text [string map {"\n+" " "} [read $netlist]]
-close $netlist
-if {![regexp -line "^\\.subckt $cell (.*)$" $text -> ports]} {
+source [file join $root scripts clock_entry_verilog.tcl]
+set pins [clock_entry::subckt_pins [clock_entry::spice_lines [clock_entry::slurp build/netlist/$cell.spice]]]
+if {![dict exists $pins $cell]} {
     error "build/netlist/$cell.spice has no .subckt $cell"
 }
-set ports [regexp -all -inline {\S+} $ports]
+set ports [dict get $pins $cell]
 
 # flat copy of the GDS
 crashbackups stop

@@ -51,8 +51,8 @@ proc net_places {words} {
 }
 
 # schematic name of every inner net
-regexp -line "^\\.subckt $top (.*)$" [join $lines "\n"] -> ports
-set ports [regexp -all -inline {\S+} $ports]
+source scripts/clock_entry_verilog.tcl
+set ports [dict get [clock_entry::subckt_pins [clock_entry::spice_lines [join $lines "\n"]]] $top]
 set names {}
 foreach line $lines {
     set words [regexp -all -inline {\S+} $line]
