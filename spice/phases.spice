@@ -62,13 +62,15 @@ xwide1 p1w p1e p1 vdd vss sg13g2_or2_1
 xwide2 p2w p2e p2 vdd vss sg13g2_or2_1
 
 * non-overlap gap, from each late phase back to the other phase's set gate
-* 24 kOhm keeps the gap above 1 ns at ff_hot (1.23 ns there).
+* 24 kOhm keeps the gap above 1 ns at ff_hot (1.23 ns there, 1.16 ns after a wide phase).
 xgap1 fb1 p1 vdd vss rcdelay length=46u
 xgap2 fb2 p2 vdd vss rcdelay length=46u
 
 * sequencer clock
 * It follows the late phi1 through 0.4 ns, so every enable moves after the late phase it
-* gates has fallen. The sequencer's clock tree and flops only add to that margin.
+* gates has fallen. The sequencer's clock tree and flops only add to that margin. The wide
+* phases fall one or2 later than the late ones, which this margin has to cover as well; it is
+* not measured on its own.
 xseqd seq_d p1 vdd vss rcdelay length=9.4u
 xseqb seq_clk seq_d vdd vss sg13g2_buf_2
 
