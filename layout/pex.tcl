@@ -137,6 +137,7 @@ if {[lsort -stride 2 $merged] ne [lsort -stride 2 $count]} {
 set output {}
 set device_nets {}
 set cap_nets {}
+set capacitors {}
 foreach line $lines {
     set words [regexp -all -inline {\S+} [regsub {\s\$.*} $line ""]]
     set found [transistor $line]
@@ -157,7 +158,7 @@ foreach line $lines {
         lappend device_nets {*}$nets
     } elseif {[string match -nocase C* [lindex $words 0]]} {
         if {[spice_number [lindex $words 3]] == 0} {continue}
-        lappend output [join $words]
+        lappend capacitors [list {*}[lsort [lrange $words 1 2]] [lindex $words 3]]
         lappend cap_nets {*}[lrange $words 1 2]
     } elseif {[string match -nocase X* [lindex $words 0]]} {
         lappend output [join $words]
@@ -167,6 +168,21 @@ foreach line $lines {
         lappend output $line
     }
 }
+
+# Magic writes the coupling capacitors in an order that changes from run to run, and
+# the order of the elements changes ngspice's sums and so its time steps. They are
+# written sorted by their nets and numbered in that order, so every extraction of
+# the same drawing gives the same netlist.
+set ends [lsearch -exact $output .ends]
+set index 0
+set sorted [lsort -index 0 [lsort -index 1 [lsort -index 2 $capacitors]]]
+set sorted [lmap capacitor $sorted {
+    lassign $capacitor first second value
+    set line "C$index $first $second $value"
+    incr index
+    set line
+}]
+set output [linsert $output $ends {*}$sorted]
 
 # A net with capacitors alone, such as a resistor body, needs a DC path for ngspice.
 set floating {}
