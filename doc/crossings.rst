@@ -50,30 +50,30 @@ CPU-minutes, measured with /usr/bin/time.
      - ss_hot
      - ff_cold_wcs
    * - track_resistance (at most 1400 ohm)
-     - 1112
-     - 436
-     - 802
-     - 174
+     - 1099
+     - 431
+     - 794
+     - 173
    * - comparator_noise (at most 80 uV)
-     - 37.5
-     - 62.2
-     - 53.3
-     - 40.0
+     - 36.2
+     - 60.6
+     - 51.8
+     - 38.8
    * - comparator_decision (at most 5 ns)
-     - 2.99
-     - 1.35
-     - 2.80
-     - 1.40
+     - 3.38
+     - 1.64
+     - 3.29
+     - 1.58
    * - non_overlap (at least 1 ns)
      - 1.63
      - 1.28
      - 2.01
      - 1.60
    * - bias_startup (at most 0.5 us)
+     - 0.102
+     - 0.077
      - 0.090
-     - 0.087
-     - 0.105
-     - 0.095
+     - 0.115
    * - loop_gain (at least 60 dB)
      - 69.4
      - 60.8
@@ -85,15 +85,15 @@ CPU-minutes, measured with /usr/bin/time.
      - 87.4
      - 85.2
    * - cm_phase_margin (at least 60 deg)
-     - 67.0
-     - 69.6
-     - 75.7
-     - 65.0
+     - 66.8
+     - 69.2
+     - 75.2
+     - 64.9
    * - dac_first_step (within 0.3 %)
-     - +0.15
-     - +0.19
-     - -0.15
-     - **+0.36, missed**
+     - +0.05
+     - +0.11
+     - -0.25
+     - +0.27
    * - dac_alpha, one nominal run (within 1 %)
      - +0.148
      - -0.068
@@ -114,6 +114,26 @@ CPU-minutes, measured with /usr/bin/time.
      - 4.7
      - 36.0
      - 0.2
+   * - sample_offset (at most 0.488 mV)
+     - 0.0006
+     - 0.0017
+     - 0.0000
+     - 0.0014
+   * - decision_time (at most 5 ns)
+     - 3.36
+     - 1.58
+     - 3.20
+     - 1.56
+   * - bias_power (at most 50 uW)
+     - 16.5
+     - 28.7
+     - 20.6
+     - 19.4
+   * - cm_settle (at most 0.6 us)
+     - 0.314
+     - 0.287
+     - 0.294
+     - 0.285
 
 The first run of this table, before the OTA was changed, found the loop gain at 58.0 dB (ff_hot_low)
 and 58.5 dB (ss_hot), the OTA's own gain at 65.6 dB (ss_hot) and the common-mode phase margin at

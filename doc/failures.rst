@@ -179,6 +179,19 @@ is drawn, and the dac bench measures the first step against a sampled input of F
 then read at most 2 LSB off. Seen in `signoff sim signoff/areto.toml codes --corner tt` and in the dac
 bench at tt with each of the DAC and the feedback leaf extracted alone.
 
+Input gain from the drawn sampler
+---------------------------------
+
+When the sampler was drawn, its extraction replaced the wire estimates and the dac bench's first step
+at tt went from 0.25 % to 0.41 % against the sampled input (budget 0.3 %). The sampled input's gain
+fell from -1.12 % to -1.26 % while the DAC's step stayed the same. In the checkerboard of Cs units
+each side's Metal4 column track runs under the other side's units, which gives 3.3 fF from tsn to bsp
+and 2.7 fF from tsp to bsn, and the drawn plate-to-plate fringe is 17.9 fF per side where the estimate
+was 21.6 fF. Both take charge from the differential transfer. The Cs units are now 22.35 um instead of
+22.3 um, 0.45 % more capacitance, which centres the step: -0.03 %, +0.02 % and -0.01 % at tt, ss_cold
+and ff_hot (`signoff sim signoff/areto.toml dac` with every drawn cell extracted). The larger unit
+also lowers the full-scale input by the same 0.45 %.
+
 OTA gain at 85 C and 1.08 V
 ---------------------------
 

@@ -11,7 +11,8 @@ cd $root
 set folder build/crossings
 set config $folder/crossings.toml
 
-set benches {sampler comparator phases startup loop dac ota_block dac_block feedback_block}
+set benches {sampler comparator phases startup loop dac ota_block dac_block feedback_block
+    sampler_block comparator_block bias_block cmfb_block}
 if {[llength $argv]} {set benches $argv}
 
 # name process vdd temp passives
@@ -114,7 +115,8 @@ foreach path {signoff/areto.limits.toml signoff/areto.toml} {
 }
 
 # the drawn blocks' own benches and rows; their cells are already listed with their layouts
-foreach path {signoff/ota.toml signoff/dac.toml signoff/feedback.toml} {
+foreach path {signoff/ota.toml signoff/dac.toml signoff/feedback.toml signoff/sampler.toml
+        signoff/comparator.toml signoff/bias.toml signoff/cmfb.toml} {
     foreach block [blocks $path] {
         lassign $block header lines
         if {$header eq "bench" && [string trim [key $lines name] \"] in $benches} {

@@ -21,11 +21,13 @@ differential full scale from bench references and a 20 MHz bench clock.
 
 ## Results
 
-The DAC with its switches, the OTA and the integrator's feedback cell (Cf, the offset-storage
-capacitors and their switches) are drawn in Magic, and every bench simulates their extraction, which
-the project makes itself with parallel fingers merged (layout/pex.tcl) and signoff matches against the
-schematics. The sampler, the comparator, the CMFB, the bias and the phase generator are still
-schematics with estimated wire loads. The model rows come from the real-number model, fed at each corner with the block figures
+Every analog leaf cell is drawn in Magic: the sampler, the DAC with its switches, the OTA, the
+integrator's feedback cell (Cf, the offset-storage capacitors and their switches), the CMFB, the
+comparator and the bias. Every bench simulates their extraction, which the project makes itself with
+parallel fingers merged (layout/pex.tcl) and signoff matches against the schematics. The phase
+generator with its switch drivers is still a schematic, and the cells are not yet placed and wired
+into the core, so the VG route between the sampler, the DAC and the feedback cell keeps a 40 fF
+estimate. The model rows come from the real-number model, fed at each corner with the block figures
 that its bench simulated there; its noise terms are estimates from .noise. Only `SIGNOFF PASS` from
 `signoff run` counts as signed off; rows still open are listed in `signoff/pending`, which CI prints.
 
@@ -89,6 +91,10 @@ three corners, run by `make test`.
 | DAC, both sides with switches | `signoff/dac.toml` | 35,147 | share_ratio 0.499 to 0.501 (0.49 to 0.51) | ![DAC](doc/dac_layout.png) |
 | OTA | `signoff/ota.toml` | 12,367 | ota_gain 75.0 dB worst (at least 66.4) | ![OTA](doc/ota_layout.png) |
 | feedback cell | `signoff/feedback.toml` | 46,166 | reset_residual 46.9 mV worst (at most 67) | ![feedback](doc/feedback_layout.png) |
+| sampler, both sides with switches | `signoff/sampler.toml` | 34,576 | sample_offset 0.0035 mV worst (at most 0.488) | ![sampler](doc/sampler_layout.png) |
+| comparator | `signoff/comparator.toml` | 4,179 | decision_time 3.78 ns worst (at most 5) | ![comparator](doc/comparator_layout.png) |
+| CMFB | `signoff/cmfb.toml` | 2,508 | cm_settle 0.316 us worst (at most 0.6) | ![CMFB](doc/cmfb_layout.png) |
+| bias | `signoff/bias.toml` | 1,251 | bias_power 38.8 uW worst (at most 50) | ![bias](doc/bias_layout.png) |
 
 Planted faults, each a slip a designer could make, are applied to a copy by signoff and must be caught:
 an open start-up path in the bias (caught by bias_startup), one entry of the DAC's common-centroid
