@@ -110,7 +110,7 @@ Cload_n outn 0 150f
 set num_threads=1
 save v(outp) v(outn) v(vcm) v(vrefp) v(vrefn) i(vrefp) i(vrefn)
 + v(xcore.xdac.b1p) v(xcore.xdac.b2p) v(xcore.xdac.b1n) v(xcore.xdac.b2n)
-+ v(xcore.xdac.t2p) v(xcore.xdac.t2n)
++ v(xcore.xdac.t2p) v(xcore.xdac.t2n) v(xcore.gp) v(xcore.gn)
 tran 0.2n 800n 0 1n
 
 * share of conversion A, C2's top at VCM: before the share switch closes with the early phase, and
@@ -168,6 +168,17 @@ let alpha_step = (abs(step_hi) - abs(step_lo)) / (abs(step_hi) + abs(step_lo)) *
 * residue at the comparator input after sampling and transfer of the zero input in A
 let residue_offset = out_a0 * 1e3
 
+* The VG's own offset at the same instant is what every later transfer carries; the rest of
+* the residue is charge that the sampler and the reset left once, a plain input offset.
+let vg = v(xcore.gp) - v(xcore.gn)
+let vg_a0 = 1e3
+meas tran vg_a0 find vg at=401n
+if vg_a0 eq 1e3
+  echo "no VG difference after the input transfer"
+  quit 1
+end
+let vg_offset = vg_a0 * 1e3
+
 * b2 total capacitance from the reference charge of the precharge after A's dump
 * The charge still held on Crefp is added back, so the window need not let it recover fully.
 * b2 starts from VCM with its top plate at VCM, just before the precharge switch closes.
@@ -211,6 +222,7 @@ echo "alpha_step_pct = $&alpha_step"
 echo "first_step_error_pct = $&first_step_error"
 echo "input_gain_error_pct = $&input_gain_pct"
 echo "residue_offset_mv = $&residue_offset"
+echo "vg_offset_mv = $&vg_offset"
 echo "cb1_p_ff = $&cb1_p"
 echo "cb1_n_ff = $&cb1_n"
 echo "cb2_p_ff = $&cb2_p"

@@ -28,7 +28,7 @@ proc model_bench::block_figures {folder which} {
         comparator {comparator.sp "areto model: comparator noise" {}} \
         noise      {integrator_noise.sp "areto model: integrator noise" {}}]
     set names [dict create \
-        frontend   {alpha_pct first_step_error_pct residue_offset_mv
+        frontend   {alpha_pct first_step_error_pct residue_offset_mv vg_offset_mv
                     cb1_p_ff cb1_n_ff cb2_p_ff cb2_n_ff c_drawn_ff} \
         threshold  {comparator_threshold_mv} \
         loop       {transfer_gain_db transfer_unity_mhz} \
@@ -79,12 +79,18 @@ proc model_bench::parameters {figures with_noise} {
     set gain_db [expr {[dict get $figures transfer_gain_db] - 20.0 * log10($beta)}]
     set tau_ns [expr {1e3 / (2.0 * acos(-1) * [dict get $figures transfer_unity_mhz])}]
 
+    # The residue after a zero input is Cs/Cf times the input offset plus the VG's offset. Only
+    # the VG's part rides on every later transfer; the rest is the charge that the sampler and
+    # the reset left once.
+    set vg_offset [expr {[dict get $figures vg_offset_mv] / 1e3}]
+    set input_offset [expr {[dict get $figures residue_offset_mv] / 1e3 * $dac_gain - $vg_offset}]
+
     set params [dict create \
         temp_k [expr {$::env(SIGNOFF_TEMP) + 273.15}] \
         vref_v [expr {$::env(SIGNOFF_VREFP) - $::env(SIGNOFF_VREFN)}] \
         cs $cs cf $cf c1 $c c2 $c cb1 $cb1 cb2 $cb2 cvg $cvg \
         ota_gain_db $gain_db ota_tau_ns $tau_ns \
-        ota_offset_v [expr {[dict get $figures residue_offset_mv] / 1e3}] \
+        ota_offset_v $vg_offset input_offset_v $input_offset \
         comparator_offset_v [expr {-[dict get $figures comparator_threshold_mv] / 1e3}] \
         phase_ns $phase_ns gap_ns $gap_ns]
 

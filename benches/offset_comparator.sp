@@ -1,6 +1,9 @@
 * areto offset: comparator threshold by bisection of its differential input
 
-* supply, and the integrator outputs as the source of the inputs
+* supply, and the integrator outputs as the source of the inputs, about 2 pF behind the OTA's
+* output resistance
+* The drawn comparator's threshold read -0.82 mV from a bare 200 ohm source and +1.57 mV with this
+* load at tt, so the deck needs the load that the converter gives.
 .param vdiff=0 rout=200
 Vsupply vdd_source 0 {vdd}
 Rsupply vdd_source vdd 0.5
@@ -9,6 +12,8 @@ Vinp inp_source 0 {vcm + vdiff / 2}
 Rinp inp_source inp {rout}
 Vinn inn_source 0 {vcm - vdiff / 2}
 Rinn inn_source inn {rout}
+Cinp inp 0 2p
+Cinn inn 0 2p
 
 * one strobe from the clock driver, a rising edge at 3 ns
 Vclk clk_source 0 pwl(0 0 3n 0 3.1n {vdd})

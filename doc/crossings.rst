@@ -37,9 +37,9 @@ block's shortest bench was run once, outside CI, at four crossings:
 The runs use the project's own cells, benches and rows with these corners in place of the locked ones,
 so each figure is held to the same limit as in CI. `make crossings` (scripts/crossings.tcl) writes the
 configuration under build/crossings and runs the benches there. The table below is from that command
-on 2026-12-21 at commit 4cd7b03, with the share and dump switches on the wide phases and the DAC, the
-OTA and the feedback cell simulated from the project's own extraction (build/pex). It took 14.3
-CPU-minutes, measured with /usr/bin/time.
+on 2026-12-21 on the tree of commit fda009f, with every analog leaf cell (sampler, DAC, OTA, feedback
+cell, CMFB, comparator and bias) simulated from the project's own extraction (build/pex) and the Cs
+units at 22.33 um. It took 17.2 CPU-minutes by the script's own count of its children's CPU time.
 
 .. list-table::
    :header-rows: 1
@@ -140,10 +140,8 @@ and 58.5 dB (ss_hot), the OTA's own gain at 65.6 dB (ss_hot) and the common-mode
 57.4 degrees (ff_cold_wcs). The OTA's cascode bias and the nulling resistor were mended for them (see
 the design failures), and the loop, OTA and DAC rows were run again at the three locked corners.
 
-One row still misses: the first DAC step at ff_cold_wcs reads 0.36 % large against the sampled input
-(0.43 % before the wide phases). At ss_cold the same error came from the integrator's recovery after a
-DAC step, and the longer nulling resistor mended it there. With the 2.6 pF OTA that was tried and taken
-out (see the design failures), waveforms at fast and cold with slow passives showed the output still
-0.6 mV beyond its settled value when the bench reads it, about 0.1 % of the figure; the OTA as drawn
-has not been looked at there. The non_overlap row now also covers the wide phases, which is why it reads about 0.1 ns lower
-than in the table before them. The miss stands in signoff/pending.
+The first DAC step missed at ff_cold_wcs (+0.36 %) in the run before the sampler was drawn. The drawn
+sampler's wiring lowered the sampled input's gain, and the Cs units were then sized to centre the step
+over the locked corners and the crossings together (see the design failures). Every row now meets its
+limit at the four crossings, with the first step closest to its limit at ss_hot (-0.25 %) and
+ff_cold_wcs (+0.27 %). The non_overlap row also covers the wide phases.

@@ -187,10 +187,44 @@ at tt went from 0.25 % to 0.41 % against the sampled input (budget 0.3 %). The s
 fell from -1.12 % to -1.26 % while the DAC's step stayed the same. In the checkerboard of Cs units
 each side's Metal4 column track runs under the other side's units, which gives 3.3 fF from tsn to bsp
 and 2.7 fF from tsp to bsn, and the drawn plate-to-plate fringe is 17.9 fF per side where the estimate
-was 21.6 fF. Both take charge from the differential transfer. The Cs units are now 22.35 um instead of
-22.3 um, 0.45 % more capacitance, which centres the step: -0.03 %, +0.02 % and -0.01 % at tt, ss_cold
-and ff_hot (`signoff sim signoff/areto.toml dac` with every drawn cell extracted). The larger unit
-also lowers the full-scale input by the same 0.45 %.
+was 21.6 fF. Both take charge from the differential transfer.
+
+Larger Cs units centre the step. With 22.35 um units (0.45 % more capacitance) the locked corners read
+-0.03 %, +0.02 % and -0.01 %, but the crossings then gave -0.42 % at ss_hot, because the step's spread
+over the crossings is about 0.5 % (it was -0.15 % to +0.36 % before). The units are now 22.33 um
+(0.27 % more), which puts the locked corners at +0.15 %, +0.16 % and +0.20 % (tt, ss_cold, ff_hot) and
+the crossings at +0.05 %, +0.11 %, -0.25 % and +0.27 % (`signoff sim signoff/areto.toml dac` and
+`make crossings` with every drawn cell extracted). The margin at ff_cold_wcs and ss_hot is small. The
+larger unit also lowers the full-scale input by the same 0.27 %.
+
+Drawn comparator's wiring offset
+--------------------------------
+
+With the drawn comparator extracted in the converter, the model bench's comparator deck stopped at tt
+with no decision within a strobe. The threshold deck had found -0.82 mV, and the comparator deck's
+small inputs sat 0.1 mV either side of it, but the drawn cell decided otherwise there. The threshold
+deck drove the comparator from a bare 200 ohm source, while the comparator deck and the converter put
+about 2 pF on each input. With 2 pF the same bisection gives +1.57 mV, against 0.01 mV for the
+schematic in either case, and the comparator deck still did not flip at 0.1 mV below it, so the drawn
+cell's decision also depends on the strobes before it. Mirror pairs of the extracted coupling
+capacitors differ most at the regeneration nodes (tail to xn 7.43 fF against 7.06 fF to xp, vss to xn
+9.30 fF against 9.04 fF to xp). The threshold deck now has the 2 pF load, and the converter simulates
+the comparator's schematic until the drawing is mended. Seen in `signoff sim signoff/areto.toml model
+--corner tt` and in the threshold deck run alone on the schematic and the extraction.
+
+Model offset from the whole first residue
+-----------------------------------------
+
+The model bench gave the model the dac bench's residue after a zero input (residue_offset_mv) as the
+VG's offset. In mismatch samples that residue reached 1.5 to 2.9 mV, and because a VG offset rides on
+every DAC transfer with the sign of its connection, sndr_mismatch read 44.9 to 53.7 dB at tt (CI run
+of 2082b42). The loop bench's stored residual at the VG in the same samples was only 0.01 to 0.07 mV,
+so nearly all of the residue is charge that the sampler and the reset leave once, which shifts every
+code and nothing more. The dac bench now also prints the VG difference right after the input transfer
+(vg_offset_mv), the model takes that as ota_offset_v, and the rest of the residue enters as a new
+input_offset_v added to the sample. The ten samples at tt then gave 56.13 to 56.27 dB (`signoff sim
+signoff/areto.toml model --corner tt`, with the drawn comparator extracted), and the nominal run
+56.29 dB against 56.21 dB before.
 
 OTA gain at 85 C and 1.08 V
 ---------------------------

@@ -85,8 +85,13 @@ times over on a near-full-scale sine (a 0.1 mV storage noise alone gives 56.9 dB
 
 .. code-block:: text
 
-   s = vin + n_kTCs,  n_kTCs ~ sqrt(2 k T / Cs)
+   s = vin + input_offset_v + n_kTCs,  n_kTCs ~ sqrt(2 k T / Cs)
    Vos = ota_offset_v + n_storage,  n_storage ~ storage_noise_v   (one draw per conversion)
+
+The model bench takes both offsets from the dac bench's zero input: Vos is the VG difference right
+after the input transfer, and input_offset_v is the rest of the residue there, (Cf / Cs) r - Vos. The
+two differ in effect. An input offset only shifts every code, while Vos rides on every transfer with
+the sign of its connection.
 
 In cycle 1 the Cf reset has just ended, so r starts from the reset noise n_reset ~ sqrt(2 k T / Cf)
 (when reset_noise is 1), and the transfer adds ``Cs (s + Vos) / Cf``.
@@ -253,6 +258,10 @@ fills them from the block decks of each corner.
      - V
      - 0
      - residual offset at the VG after offset storage
+   * - input_offset_v
+     - V
+     - 0
+     - offset added once to the sampled input (the sampler's and the reset's charge injection)
    * - ota_noise_v
      - V rms
      - 0

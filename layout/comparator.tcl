@@ -21,13 +21,17 @@ proc net_of {track} {
 # Devices: name, row, type, w per finger, l, fingers, x, stripe nets from the
 # left and the gate net. Magic's generator takes w per finger, so the input
 # pair's w=32u ng=8 is two units of w 4 nf 4.
+# M1 sits on the left and M2 on the right like every other pair, so xp and
+# xn get mirrored wiring. Interleaved units put one side's drains next to the
+# clk riser and the middle of the tail, which moves the extracted threshold
+# by more than 1 mV.
 set centre {
     M0   R0 nmos 2   0.13 8 0.0    {vss tail vss tail vss tail vss tail vss} clk
     MDl  R1 nmos 4   0.5  2 -11.17 {vss vss vss}                  vss
-    M2a  R1 nmos 4   0.5  4 -7.23  {tail xn tail xn tail}         inn
-    M1a  R1 nmos 4   0.5  4 -2.41  {tail xp tail xp tail}         inp
-    M1b  R1 nmos 4   0.5  4 2.41   {tail xp tail xp tail}         inp
-    M2b  R1 nmos 4   0.5  4 7.23   {tail xn tail xn tail}         inn
+    M1a  R1 nmos 4   0.5  4 -7.23  {tail xp tail xp tail}         inp
+    M1b  R1 nmos 4   0.5  4 -2.41  {tail xp tail xp tail}         inp
+    M2b  R1 nmos 4   0.5  4 2.41   {tail xn tail xn tail}         inn
+    M2a  R1 nmos 4   0.5  4 7.23   {tail xn tail xn tail}         inn
     MDr  R1 nmos 4   0.5  2 11.17  {vss vss vss}                  vss
 }
 
@@ -62,12 +66,15 @@ foreach {name partner row type w l nf x stripes gate} $left {
 # middle lie next to each other between two shields (vss/2 and so on are
 # further vss tracks), because a track at another distance from either of
 # them couples more to one than to the other.
+# q and q_b get shields of their own, away from outn and outp. Next to them
+# the held latch state couples back into the decision (about 0.5 mV of
+# threshold).
 set channels {
     CH0 {clk}
-    CH1 {vss xn tail xp vss/2}
-    CH2 {vss inp inn vss/2 {an ap} {sn sp} vss/3 q outn outp q_b vss/4}
+    CH1 {vss tail {xp xn} vss/2}
+    CH2 {vss {inp inn} vss/2 {an ap} {sn sp} vss/3 q q_b vss/4 outn outp vss/5}
     CH3 {vss {sq sr} {q q_b} {sn sp} {an ap} {xp xn} {outn outp} vdd}
-    CH4 {clk {an ap} {sn sp} vss/3 q outn outp q_b vss/4}
+    CH4 {clk {an ap} {sn sp} vss/3 outn outp vss/4 q q_b vss/5}
 }
 # gate channel, drain channel and which way the drains face (+1 up)
 array set row_side {
@@ -110,8 +117,10 @@ set far [expr {$gate_edge(R2) + [row_width R2]}]
 set top [lay_tracks CH3 [expr {$far + 1.0}]]
 set gate_edge(R3) [expr {$top + 1.0 + [row_width R3]}]
 set ntap_y [expr {$gate_edge(R3) + 1.7}]
-set top [lay_tracks CH4 [expr {$ntap_y + 1.25}]]
-set island_y [expr {$top + 1.0}]
+set ch4_top [lay_tracks CH4 [expr {$ntap_y + 1.25}]]
+# The Metal5 islands stop above q and q_b, which they would otherwise overlap
+# on the upper track only.
+set island_y [expr {$ch4_top + 1.8}]
 
 # Transistors
 
@@ -131,6 +140,18 @@ proc drop {x from track net {pad 0}} {
     lappend ::drops [list $x $low $high $net]
 }
 
+# Partners that cross the middle sit on two tracks, and the drops to the
+# nearer one would be shorter than their mirror images. Every such drop runs
+# on to the partner's track, so both nets carry the same Metal2.
+proc drop_end {channel net from} {
+    set y $::track_y($channel,$net)
+    set partner [other $net]
+    if {$partner eq $net || ![info exists ::track_y($channel,$partner)]} {return $y}
+    set far $::track_y($channel,$partner)
+    if {abs($far - $from) > abs($y - $from)} {return $far}
+    return $y
+}
+
 foreach {name row type w l nf x stripes gate} $devices {
     lassign $row_side($row) gate_channel drain_channel side
     set edge $gate_edge($row)
@@ -147,7 +168,7 @@ foreach {name row type w l nf x stripes gate} $devices {
         set xs [expr {$x + ($j - $nf / 2.0) * $finger}]
         set net [lindex $stripes $j]
         set yt $track_y($drain_channel,$net)
-        drop $xs $middle $yt $net
+        drop $xs $middle [drop_end $drain_channel $net $middle] $net
         crect via2 $xs $yt 0.3 0.3
         land $drain_channel $net $xs
     }
@@ -160,7 +181,7 @@ foreach {name row type w l nf x stripes gate} $devices {
         set yt $track_y($gate_channel,$gate)
         rect metal1 [expr {$xg - 0.1}] [expr {min($pad, $lift)}] [expr {$xg + 0.1}] [expr {max($pad, $lift)}]
         crect via1 $xg $lift 0.3 0.3
-        drop $xg $lift $yt $gate 0.15
+        drop $xg $lift [drop_end $gate_channel $gate $lift] $gate 0.15
         crect via2 $xg $yt 0.3 0.3
         land $gate_channel $gate $xg
     }
@@ -204,7 +225,16 @@ foreach {net x reach} $columns {
         crect via3 $x $track_y($channel,$net) 0.4 0.4
         land $channel $net $x
     }
+    # risers also span the partner's tracks
+    foreach channel $reach {
+        if {[info exists track_y($channel,[other $net])]} {
+            lappend ys $track_y($channel,[other $net])
+        }
+    }
     if {$net in {xp xn}} {lappend ys $island_y}
+    # The clk riser runs on over every CH4 track, because an end at the clk
+    # track fringes onto outn more than onto outp.
+    if {$net eq "clk"} {lappend ys $ch4_top}
     set low [tcl::mathfunc::min {*}$ys]
     set high [tcl::mathfunc::max {*}$ys]
     rect metal4 [expr {$x - 0.2}] [expr {$low - 0.2}] [expr {$x + 0.2}] [expr {$high + 0.2}]

@@ -39,6 +39,7 @@ module areto_core (
   real ota_tau_ns = 0.0;
   real ota_slew_v_per_ns = 1e9;
   real ota_offset_v = 0.0;
+  real input_offset_v = 0.0;
   real ota_noise_v = 0.0;
   real ota_frozen_noise_v = 0.0;
   real storage_noise_v = 0.0;
@@ -106,6 +107,7 @@ module areto_core (
     else if (name == "ota_tau_ns")          ota_tau_ns = value;
     else if (name == "ota_slew_v_per_ns")   ota_slew_v_per_ns = value;
     else if (name == "ota_offset_v")        ota_offset_v = value;
+    else if (name == "input_offset_v")      input_offset_v = value;
     else if (name == "ota_noise_v")         ota_noise_v = value;
     else if (name == "ota_frozen_noise_v")  ota_frozen_noise_v = value;
     else if (name == "storage_noise_v")     storage_noise_v = value;
@@ -242,7 +244,7 @@ module areto_core (
   // through the VG carries it with the sign of its connection.
   task automatic input_transfer();
     real sample;
-    sample = vin + sampling_sigma * `ARETO_NORMAL(sampling_seed);
+    sample = vin + input_offset_v + sampling_sigma * `ARETO_NORMAL(sampling_seed);
     residue = reset_sigma * `ARETO_NORMAL(reset_seed);
     target = residue;
     vg = ota_offset_v + storage_sigma * `ARETO_NORMAL(storage_seed);

@@ -109,6 +109,28 @@ check "comparator offset" {
     expect_equal "1 mV comparator offset" $codes $shifted
 }
 
+# An input offset moves every code alike, while the same offset at the VG rides on every
+# transfer with the sign of its connection.
+check "input offset" {
+    set codes [model::dc_codes $vvp [model::write_params [file join $folder input.params] \
+        {input_offset_v 1e-3 noise 0}] $eight $options]
+    set shifted {}
+    foreach code $wanted {
+        lappend shifted [expr {$code + 1}]
+    }
+    expect_equal "1 mV input offset" $codes $shifted
+    set input [model::sine_sndr_db $vvp [file join $folder input.params] $options]
+    expect_near "SNDR with a 1 mV input offset" $input 61.46 0.2
+    set vg [model::sine_sndr_db $vvp [model::write_params [file join $folder vg.params] \
+        {ota_offset_v 1e-3 noise 0}] $options]
+    if {$vg > $input - 3.0} {
+        puts "FAIL a 1 mV VG offset gives $vg dB, within 3 dB of the input offset's $input dB"
+        incr failures
+    } else {
+        puts "ok   a 1 mV VG offset gives $vg dB"
+    }
+}
+
 # seeds
 check "seeds" {
     set noisy [model::write_params [file join $folder noisy.params] {storage_noise_v 1e-3}]

@@ -23,8 +23,10 @@ differential full scale from bench references and a 20 MHz bench clock.
 
 Every analog leaf cell is drawn in Magic: the sampler, the DAC with its switches, the OTA, the
 integrator's feedback cell (Cf, the offset-storage capacitors and their switches), the CMFB, the
-comparator and the bias. Every bench simulates their extraction, which the project makes itself with
-parallel fingers merged (layout/pex.tcl) and signoff matches against the schematics. The phase
+comparator and the bias. The converter's benches simulate their extraction, which the project makes
+itself with parallel fingers merged (layout/pex.tcl) and signoff matches against the schematics. The
+comparator is the exception: its extraction has a wiring offset of about 1.6 mV that moves with the
+source driving it, so the converter runs its schematic until the drawing is mended. The phase
 generator with its switch drivers is still a schematic, and the cells are not yet placed and wired
 into the core, so the VG route between the sampler, the DAC and the feedback cell keeps a 40 fF
 estimate. The model rows come from the real-number model, fed at each corner with the block figures
@@ -92,7 +94,7 @@ three corners, run by `make test`.
 | OTA | `signoff/ota.toml` | 12,367 | ota_gain 75.0 dB worst (at least 66.4) | ![OTA](doc/ota_layout.png) |
 | feedback cell | `signoff/feedback.toml` | 46,166 | reset_residual 46.9 mV worst (at most 67) | ![feedback](doc/feedback_layout.png) |
 | sampler, both sides with switches | `signoff/sampler.toml` | 34,576 | sample_offset 0.0035 mV worst (at most 0.488) | ![sampler](doc/sampler_layout.png) |
-| comparator | `signoff/comparator.toml` | 4,179 | decision_time 3.78 ns worst (at most 5) | ![comparator](doc/comparator_layout.png) |
+| comparator | `signoff/comparator.toml` | 4,223 | decision_time 3.81 ns worst (at most 5) | ![comparator](doc/comparator_layout.png) |
 | CMFB | `signoff/cmfb.toml` | 2,508 | cm_settle 0.316 us worst (at most 0.6) | ![CMFB](doc/cmfb_layout.png) |
 | bias | `signoff/bias.toml` | 1,251 | bias_power 38.8 uW worst (at most 50) | ![bias](doc/bias_layout.png) |
 
@@ -103,8 +105,8 @@ the wrong sign in the sequencer (caught by the logic bench). The circuit fault t
 figure waits for a model row that is met.
 
 Each block's shortest bench was also run once, outside CI, at the crossings of the specification's
-ranges. doc/crossings.rst keeps that table and the command that made it. Every row holds there except
-the first DAC step at fast, cold and high supply with slow passives, which stands in `signoff/pending`.
+ranges. doc/crossings.rst keeps that table and the command that made it. Every row holds there, the
+first DAC step with the least margin (-0.25 % at ss_hot and +0.27 % at ff_cold_wcs against 0.3 %).
 
 The model's long records (`make model-records`, on the block figures at tt of the CI run of 4cd7b03)
 give a worst DNL of 0.34 LSB and INL of 0.32 LSB with no missing code, 56.21 dB of SNDR with 79.4 dB of
