@@ -120,7 +120,9 @@ SNDR (ENOB 9.05) is 2.0 pJ per conversion step.
 The waveforms of one conversion at tt (input -40.5 mV) show the integrator outputs outp and outn, the VG
 nodes gp and gn, the comparator clock c_clk and its latched decision q, the DAC drives, the Cs transfer
 drive s_xf, the reset drive i_rst, and the DAC bottom nodes b1 and b2 of both sides. `make plot` remakes
-the figure below from that run; the figure in doc/ was made before the DAC and OTA were drawn.
+the figure below from the run that `make` leaves. The figure in doc/ comes from `make plot`'s two
+commands run on the tree of commit 3c2284a (every drawn cell but the comparator extracted), where this
+input read 471 against an ideal 470.
 
 ![one conversion at tt](doc/conversion.png)
 
