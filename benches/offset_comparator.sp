@@ -2,8 +2,8 @@
 
 * supply, and the integrator outputs as the source of the inputs, about 2 pF behind the OTA's
 * output resistance
-* The drawn comparator's threshold read -0.82 mV from a bare 200 ohm source and +1.57 mV with this
-* load at tt, so the deck needs the load that the converter gives.
+* An earlier drawing of the comparator read -0.82 mV from a bare 200 ohm source and +1.57 mV with this
+* load at tt, so the deck carries the load that the converter gives.
 .param vdiff=0 rout=200
 Vsupply vdd_source 0 {vdd}
 Rsupply vdd_source vdd 0.5

@@ -208,9 +208,15 @@ about 2 pF on each input. With 2 pF the same bisection gives +1.57 mV, against 0
 schematic in either case, and the comparator deck still did not flip at 0.1 mV below it, so the drawn
 cell's decision also depends on the strobes before it. Mirror pairs of the extracted coupling
 capacitors differ most at the regeneration nodes (tail to xn 7.43 fF against 7.06 fF to xp, vss to xn
-9.30 fF against 9.04 fF to xp). The threshold deck now has the 2 pF load, and the converter simulates
-the comparator's schematic until the drawing is mended. Seen in `signoff sim signoff/areto.toml model
---corner tt` and in the threshold deck run alone on the schematic and the extraction.
+9.30 fF against 9.04 fF to xp). Averaging each mirrored pair of capacitors in copies of the extraction
+traced it to the input pair's interleave (xn xp xp xn put xp's drains and inp's gates beside the clock
+riser and the middle of the tail track) and to q and q_b running beside outn and outp unequally in the
+gate channels, which made the threshold depend on the state of the output latch. The pair is now
+placed M1 M1 | M2 M2 in mirror, every crossing pair of tracks has mirrored drops, q and q_b sit between
+their own shields, and the threshold deck has the 2 pF load. The extraction then gives +0.061 mV with
+and without the load at tt, and the codes at tt stay within 2 LSB (`signoff sim signoff/areto.toml
+codes model --corner tt`). The pair is no longer common-centroid along the row, so a linear gradient
+across it now shows as offset, which no bench here simulates.
 
 Model offset from the whole first residue
 -----------------------------------------

@@ -25,8 +25,7 @@ Every analog leaf cell is drawn in Magic: the sampler, the DAC with its switches
 integrator's feedback cell (Cf, the offset-storage capacitors and their switches), the CMFB, the
 comparator and the bias. The converter's benches simulate their extraction, which the project makes
 itself with parallel fingers merged (layout/pex.tcl) and signoff matches against the schematics. The
-comparator is the exception: its extraction has a wiring offset of about 1.6 mV that moves with the
-source driving it, so the converter runs its schematic until the drawing is mended. The phase
+phase
 generator with its switch drivers is still a schematic, and the cells are not yet placed and wired
 into the core, so the VG route between the sampler, the DAC and the feedback cell keeps a 40 fF
 estimate. The model rows come from the real-number model, fed at each corner with the block figures
