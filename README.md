@@ -98,7 +98,8 @@ three corners, run by `make test`.
 | bias | `signoff/bias.toml` | 1,251 | bias_power 38.8 uW worst (at most 50) | ![bias](doc/bias_layout.png) |
 
 Planted faults, each a slip a designer could make, are applied to a copy by signoff and must be caught:
-an open start-up path in the bias (caught by bias_startup), one entry of the DAC's common-centroid
+the bias's start-up injector strapped to the track beside its own in both the schematic and the drawing
+(caught by bias_startup), one entry of the DAC's common-centroid
 pattern naming C2p where C2n belongs (caught by LVS of the DAC) and the redundant step's weight given
 the wrong sign in the sequencer (caught by the logic bench). The circuit fault that must move a model
 figure waits for a model row that is met.
