@@ -378,10 +378,10 @@ the row says otherwise.
      - ``vvp -n build/model/test/model.vvp +mode=sine +codes=FILE +model_params=FILE`` under
        /usr/bin/time, ideal and budget files, two runs each
 
-With the block figures that the model bench took at tt in the clean-clone CI run that the README
-names (build/signoff/areto/spec/model/tt/model.params), ``make model-records`` gave a worst DNL of
-0.34 LSB and INL of 0.32 LSB with no missing code, 56.21 dB of SNDR and 79.4 dB of SFDR at -0.5 dBFS,
-and over alpha from 0 to 2 % at 0.99 of full scale a sequence between 56.3 and 56.6 dB against a
+With the block figures that the model bench took at tt in the clean-clone CI run of ffc9549
+(build/signoff/areto/spec/model/tt/model.params), ``make model-records`` gave a worst DNL of
+0.33 LSB and INL of 0.26 LSB with no missing code, 56.28 dB of SNDR and 80.2 dB of SFDR at -0.5 dBFS,
+and over alpha from 0 to 2 % at 0.99 of full scale a sequence between 56.3 and 56.7 dB against a
 reference that falls from 55.5 to 39.2 dB (doc/model_alpha.png, doc/model_spectrum.png,
 doc/model_linearity.png). The integrator's noise, about twice the plan's budget, holds the sequence
 there.
