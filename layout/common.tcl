@@ -54,3 +54,44 @@ proc place {cell name x y {orient ""}} {
     identify $name
     select clear
 }
+
+# Ring of dummy units around the array, whose active units fill columns 1 to right - 1
+# and rows 1 to top - 1 (column_x and row_y come from the calling script)
+proc dummy_ring {unit right top} {
+    set dummies {}
+    for {set column 0} {$column <= $right} {incr column} {
+        lappend dummies [list $column 0] [list $column $top]
+    }
+    for {set row 1} {$row < $top} {incr row} {
+        lappend dummies [list 0 $row] [list $right $row]
+    }
+    set index 0
+    foreach spot $dummies {
+        lassign $spot column row
+        place $unit CD$index [column_x $column] [row_y $row]
+        incr index
+    }
+    foreach row [list 0 $top] {
+        for {set column 0} {$column < $right} {incr column} {
+            bridge [expr {([column_x $column] + [column_x [expr {$column + 1}]]) / 2.0}] [row_y $row] 1
+        }
+    }
+    foreach column [list 0 $right] {
+        for {set row 0} {$row < $top} {incr row} {
+            bridge [column_x $column] [expr {([row_y $row] + [row_y [expr {$row + 1}]]) / 2.0}] 0
+        }
+    }
+}
+
+# Each bridge joins two neighbouring dummies on Metal5 and TopMetal1 and shorts
+# the plates with a TopVia1 in the gap, so every dummy sits at vcm.
+proc bridge {x y horizontal} {
+    if {$horizontal} {
+        crect metal5 $x $y 5.0 4.0
+        crect metal6 $x $y 5.5 4.0
+    } else {
+        crect metal5 $x $y 4.0 5.0
+        crect metal6 $x $y 4.0 5.5
+    }
+    crect via5 $x [expr {$y + 0.8}] 1.0 1.0
+}

@@ -105,42 +105,7 @@ for {set column 1} {$column <= 4} {incr column} {
 
 # Dummy ring
 
-set dummies {}
-for {set column 0} {$column <= 5} {incr column} {
-    lappend dummies [list $column 0] [list $column 5]
-}
-for {set row 1} {$row <= 4} {incr row} {
-    lappend dummies [list 0 $row] [list 5 $row]
-}
-set index 0
-foreach spot $dummies {
-    lassign $spot column row
-    place $unit CD$index [column_x $column] [row_y $row]
-    incr index
-}
-
-# Each bridge joins two neighbouring dummies on Metal5 and TopMetal1 and shorts
-# the plates with a TopVia1 in the gap, so every dummy sits at vcm.
-proc bridge {x y horizontal} {
-    if {$horizontal} {
-        crect metal5 $x $y 5.0 4.0
-        crect metal6 $x $y 5.5 4.0
-    } else {
-        crect metal5 $x $y 4.0 5.0
-        crect metal6 $x $y 4.0 5.5
-    }
-    crect via5 $x [expr {$y + 0.8}] 1.0 1.0
-}
-foreach row {0 5} {
-    for {set column 0} {$column < 5} {incr column} {
-        bridge [expr {([column_x $column] + [column_x [expr {$column + 1}]]) / 2.0}] [row_y $row] 1
-    }
-}
-foreach column {0 5} {
-    for {set row 0} {$row < 5} {incr row} {
-        bridge [column_x $column] [expr {([row_y $row] + [row_y [expr {$row + 1}]]) / 2.0}] 0
-    }
-}
+dummy_ring $unit 5 5
 
 # Switch rows
 

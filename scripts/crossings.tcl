@@ -115,8 +115,11 @@ foreach path {signoff/areto.limits.toml signoff/areto.toml} {
 }
 
 # the drawn blocks' own benches and rows; their cells are already listed with their layouts
-foreach path {signoff/ota.toml signoff/dac.toml signoff/feedback.toml signoff/sampler.toml
-        signoff/comparator.toml signoff/bias.toml signoff/cmfb.toml} {
+set drawn [lmap path [lsort [glob signoff/*.toml]] {
+    if {$path eq "signoff/areto.toml" || [string match *.limits.toml $path]} continue
+    set path
+}]
+foreach path $drawn {
     foreach block [blocks $path] {
         lassign $block header lines
         if {$header eq "bench" && [string trim [key $lines name] \"] in $benches} {
