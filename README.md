@@ -167,8 +167,9 @@ judges every row of the specification. Only its verdict `SIGNOFF PASS` means sig
 ## CPU time
 
 The CI budget comes from measured times. In the clean-clone CI run of 5f5536e (`/usr/bin/time bash
-.ci/run` with an empty HOME and CI=true, 8 cores), the whole run took 40.5 minutes of wall time and
-280.6 CPU-minutes (user plus system), and the two codes decks at tt spent 4,001 CPU-seconds in their
+.ci/run` with an empty HOME and CI=true, 8 cores), which passed with areto SIGNOFF OPEN (every
+failure in `signoff/pending`) and the seven block configurations SIGNOFF PASS, the whole run took
+40.5 minutes of wall time and 280.6 CPU-minutes (user plus system), and the two codes decks at tt spent 4,001 CPU-seconds in their
 transient analyses, 8.34 CPU-minutes for each of the eight conversions (the codes bench prints this
 from the decks' own timers, with the machine fully loaded). The codes decks at tt of commit 3c2284a,
 with the comparator still a schematic, took 5.94 CPU-minutes a conversion in a run outside CI on a
