@@ -3,12 +3,12 @@
 # device sizes from the ota schematic (type, total w in um, l in um, fingers)
 array set size {
     MB1 {pmos 4 0.5 1}      MB2 {pmos 4 0.5 1}      MB4 {pmos 4 0.5 1}
-    MB7 {pmos 0.7 1 1}      MB3 {nmos 8 2 1}        MB5 {nmos 2 2 1}
+    MB7 {pmos 1.2 1 1}      MB3 {nmos 8 2 1}        MB5 {nmos 2 2 1}
     MB6 {nmos 8 2 1}
     M1A {nmos 40 0.5 4}     M1B {nmos 40 0.5 4}     M0  {nmos 160 2 20}
     MYA {nmos 8 0.13 1}     MYB {nmos 8 0.13 1}
     M3A {pmos 32 0.5 8}     M3B {pmos 32 0.5 8}
-    M4A {pmos 24 0.5 4}     M4B {pmos 24 0.5 4}
+    M4A {pmos 48 0.5 8}     M4B {pmos 48 0.5 8}
     M7A {nmos 48 1 4}       M7B {nmos 48 1 4}
     M8A {nmos 48 2 6}       M8B {nmos 48 2 6}
     M9A {nmos 8 2 2}        M9B {nmos 8 2 2}        M9C {nmos 8 2 2}

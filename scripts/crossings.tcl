@@ -20,6 +20,7 @@ set crossings {
     {ss_cold_bcs ss 1.08 -40 bcs "slow transistors against fast passives"}
     {ff_hot_low  ff 1.08  85 bcs "fast and hot at the low supply"}
     {ss_hot      ss 1.08  85 wcs "slow and hot"}
+    {ss_hot_bcs  ss 1.08  85 bcs "slow and hot against fast passives"}
     {ff_cold_wcs ff 1.32 -40 wcs "fast transistors against slow passives"}
 }
 
@@ -116,7 +117,7 @@ foreach path {signoff/areto.limits.toml signoff/areto.toml} {
 
 # the drawn blocks' own benches and rows; their cells are already listed with their layouts
 set drawn [lmap path [lsort [glob signoff/*.toml]] {
-    if {$path eq "signoff/areto.toml" || [string match *.limits.toml $path]} continue
+    if {![regexp -line {^kind\s*=\s*"analog"} [slurp $path]]} continue
     set path
 }]
 foreach path $drawn {
