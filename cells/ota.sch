@@ -95,12 +95,12 @@ C {lab_pin.sym} -20 1060 0 0 {name=p60 lab=ib}
 C {lab_pin.sym} 20 1030 0 1 {name=p61 lab=vdd}
 C {lab_pin.sym} 20 1060 0 1 {name=p62 lab=vdd}
 T {fixed fold source, the CMFB mirror gives the rest} 60 1000 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 420 1060 0 0 {name=M4A l=0.5u w=48u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 420 1060 0 0 {name=M4A l=0.3u w=36u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 440 1090 0 1 {name=p63 lab=o1a}
 C {lab_pin.sym} 400 1060 0 0 {name=p64 lab=vcp}
 C {lab_pin.sym} 440 1030 0 1 {name=p65 lab=fa}
 C {lab_pin.sym} 440 1060 0 1 {name=p66 lab=vdd}
-T {PMOS cascode, 60 uA, L = 0.5 um for ro, wide for a low Vdsat in the 0.57 V left above the first stage's output hot at 1.08 V} 480 1000 0 0 0.2 0.2 {}
+T {PMOS cascode, 60 uA. Wide for a low Vdsat in the 0.57 V left above the first stage's output hot at 1.08 V, and L = 0.3 um for a small fold-node capacitance, through which the cascode's noise reaches the output} 480 1000 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 840 1060 0 0 {name=M7A l=1u w=48u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 860 1030 0 1 {name=p67 lab=o1a}
 C {lab_pin.sym} 820 1060 0 0 {name=p68 lab=vcn}
@@ -118,7 +118,7 @@ C {lab_pin.sym} 1700 1090 0 1 {name=p75 lab=fb}
 C {lab_pin.sym} 1660 1060 0 0 {name=p76 lab=ib}
 C {lab_pin.sym} 1700 1030 0 1 {name=p77 lab=vdd}
 C {lab_pin.sym} 1700 1060 0 1 {name=p78 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2100 1060 0 0 {name=M4B l=0.5u w=48u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 1060 0 0 {name=M4B l=0.3u w=36u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2120 1090 0 1 {name=p79 lab=o1b}
 C {lab_pin.sym} 2080 1060 0 0 {name=p80 lab=vcp}
 C {lab_pin.sym} 2120 1030 0 1 {name=p81 lab=fb}

@@ -22,31 +22,31 @@ C {iopin.sym} -400 -250 0 0 {name=p15 lab=vss}
 T {input sampler, both sides} -400 -680 0 0 0.35 0.35 {}
 T {Cs tracks for 19 cycles, so the input switch Ron sets distortion,} -200 -560 0 0 0.2 0.2 {}
 T {not settling. The top-plate switch opens on the early phase and} -200 -540 0 0 0.2 0.2 {}
-T {defines the sample. Cs uses eight 22.34 um units, 0.36 % over the} -200 -520 0 0 0.2 0.2 {}
+T {defines the sample. Cs uses eight 22.33 um units, 0.27 % over the} -200 -520 0 0 0.2 0.2 {}
 T {units of C1 and C2, for the charge its wiring takes from a transfer.} -200 -500 0 0 0.2 0.2 {}
 T {P side} 0 -420 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 0 -300 0 0 {name=Csp0 model=cap_cmim w=22.34u l=22.34u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 -300 0 0 {name=Csp0 model=cap_cmim w=22.33u l=22.33u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 -330 0 1 {name=l16 sig_type=std_logic lab=bsp}
 C {lab_pin.sym} 0 -270 0 1 {name=l17 sig_type=std_logic lab=tsp}
-C {sg13g2_pr/cap_cmim.sym} 80 -300 0 0 {name=Csp1 model=cap_cmim w=22.34u l=22.34u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 80 -300 0 0 {name=Csp1 model=cap_cmim w=22.33u l=22.33u m=1 spiceprefix=X}
 C {lab_pin.sym} 80 -330 0 1 {name=l18 sig_type=std_logic lab=bsp}
 C {lab_pin.sym} 80 -270 0 1 {name=l19 sig_type=std_logic lab=tsp}
-C {sg13g2_pr/cap_cmim.sym} 160 -300 0 0 {name=Csp2 model=cap_cmim w=22.34u l=22.34u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 160 -300 0 0 {name=Csp2 model=cap_cmim w=22.33u l=22.33u m=1 spiceprefix=X}
 C {lab_pin.sym} 160 -330 0 1 {name=l20 sig_type=std_logic lab=bsp}
 C {lab_pin.sym} 160 -270 0 1 {name=l21 sig_type=std_logic lab=tsp}
-C {sg13g2_pr/cap_cmim.sym} 240 -300 0 0 {name=Csp3 model=cap_cmim w=22.34u l=22.34u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 240 -300 0 0 {name=Csp3 model=cap_cmim w=22.33u l=22.33u m=1 spiceprefix=X}
 C {lab_pin.sym} 240 -330 0 1 {name=l22 sig_type=std_logic lab=bsp}
 C {lab_pin.sym} 240 -270 0 1 {name=l23 sig_type=std_logic lab=tsp}
-C {sg13g2_pr/cap_cmim.sym} 320 -300 0 0 {name=Csp4 model=cap_cmim w=22.34u l=22.34u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 320 -300 0 0 {name=Csp4 model=cap_cmim w=22.33u l=22.33u m=1 spiceprefix=X}
 C {lab_pin.sym} 320 -330 0 1 {name=l24 sig_type=std_logic lab=bsp}
 C {lab_pin.sym} 320 -270 0 1 {name=l25 sig_type=std_logic lab=tsp}
-C {sg13g2_pr/cap_cmim.sym} 400 -300 0 0 {name=Csp5 model=cap_cmim w=22.34u l=22.34u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 400 -300 0 0 {name=Csp5 model=cap_cmim w=22.33u l=22.33u m=1 spiceprefix=X}
 C {lab_pin.sym} 400 -330 0 1 {name=l26 sig_type=std_logic lab=bsp}
 C {lab_pin.sym} 400 -270 0 1 {name=l27 sig_type=std_logic lab=tsp}
-C {sg13g2_pr/cap_cmim.sym} 480 -300 0 0 {name=Csp6 model=cap_cmim w=22.34u l=22.34u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 480 -300 0 0 {name=Csp6 model=cap_cmim w=22.33u l=22.33u m=1 spiceprefix=X}
 C {lab_pin.sym} 480 -330 0 1 {name=l28 sig_type=std_logic lab=bsp}
 C {lab_pin.sym} 480 -270 0 1 {name=l29 sig_type=std_logic lab=tsp}
-C {sg13g2_pr/cap_cmim.sym} 560 -300 0 0 {name=Csp7 model=cap_cmim w=22.34u l=22.34u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 560 -300 0 0 {name=Csp7 model=cap_cmim w=22.33u l=22.33u m=1 spiceprefix=X}
 C {lab_pin.sym} 560 -330 0 1 {name=l30 sig_type=std_logic lab=bsp}
 C {lab_pin.sym} 560 -270 0 1 {name=l31 sig_type=std_logic lab=tsp}
 T {Cs 6 pF, kT/C and gain Cs/Cf = 1} 0 -240 0 0 0.2 0.2 {}
@@ -84,28 +84,28 @@ C {lab_pin.sym} 140 300 0 0 {name=l54 sig_type=std_logic lab=s_xf_b}
 C {lab_pin.sym} 180 300 0 1 {name=l55 sig_type=std_logic lab=vdd}
 T {top onto the VG, 6 pF in one cycle} -20 350 0 0 0.2 0.2 {}
 T {N side} 1400 -420 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 1400 -300 0 0 {name=Csn0 model=cap_cmim w=22.34u l=22.34u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1400 -300 0 0 {name=Csn0 model=cap_cmim w=22.33u l=22.33u m=1 spiceprefix=X}
 C {lab_pin.sym} 1400 -330 0 1 {name=l56 sig_type=std_logic lab=bsn}
 C {lab_pin.sym} 1400 -270 0 1 {name=l57 sig_type=std_logic lab=tsn}
-C {sg13g2_pr/cap_cmim.sym} 1480 -300 0 0 {name=Csn1 model=cap_cmim w=22.34u l=22.34u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1480 -300 0 0 {name=Csn1 model=cap_cmim w=22.33u l=22.33u m=1 spiceprefix=X}
 C {lab_pin.sym} 1480 -330 0 1 {name=l58 sig_type=std_logic lab=bsn}
 C {lab_pin.sym} 1480 -270 0 1 {name=l59 sig_type=std_logic lab=tsn}
-C {sg13g2_pr/cap_cmim.sym} 1560 -300 0 0 {name=Csn2 model=cap_cmim w=22.34u l=22.34u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1560 -300 0 0 {name=Csn2 model=cap_cmim w=22.33u l=22.33u m=1 spiceprefix=X}
 C {lab_pin.sym} 1560 -330 0 1 {name=l60 sig_type=std_logic lab=bsn}
 C {lab_pin.sym} 1560 -270 0 1 {name=l61 sig_type=std_logic lab=tsn}
-C {sg13g2_pr/cap_cmim.sym} 1640 -300 0 0 {name=Csn3 model=cap_cmim w=22.34u l=22.34u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1640 -300 0 0 {name=Csn3 model=cap_cmim w=22.33u l=22.33u m=1 spiceprefix=X}
 C {lab_pin.sym} 1640 -330 0 1 {name=l62 sig_type=std_logic lab=bsn}
 C {lab_pin.sym} 1640 -270 0 1 {name=l63 sig_type=std_logic lab=tsn}
-C {sg13g2_pr/cap_cmim.sym} 1720 -300 0 0 {name=Csn4 model=cap_cmim w=22.34u l=22.34u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1720 -300 0 0 {name=Csn4 model=cap_cmim w=22.33u l=22.33u m=1 spiceprefix=X}
 C {lab_pin.sym} 1720 -330 0 1 {name=l64 sig_type=std_logic lab=bsn}
 C {lab_pin.sym} 1720 -270 0 1 {name=l65 sig_type=std_logic lab=tsn}
-C {sg13g2_pr/cap_cmim.sym} 1800 -300 0 0 {name=Csn5 model=cap_cmim w=22.34u l=22.34u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1800 -300 0 0 {name=Csn5 model=cap_cmim w=22.33u l=22.33u m=1 spiceprefix=X}
 C {lab_pin.sym} 1800 -330 0 1 {name=l66 sig_type=std_logic lab=bsn}
 C {lab_pin.sym} 1800 -270 0 1 {name=l67 sig_type=std_logic lab=tsn}
-C {sg13g2_pr/cap_cmim.sym} 1880 -300 0 0 {name=Csn6 model=cap_cmim w=22.34u l=22.34u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1880 -300 0 0 {name=Csn6 model=cap_cmim w=22.33u l=22.33u m=1 spiceprefix=X}
 C {lab_pin.sym} 1880 -330 0 1 {name=l68 sig_type=std_logic lab=bsn}
 C {lab_pin.sym} 1880 -270 0 1 {name=l69 sig_type=std_logic lab=tsn}
-C {sg13g2_pr/cap_cmim.sym} 1960 -300 0 0 {name=Csn7 model=cap_cmim w=22.34u l=22.34u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1960 -300 0 0 {name=Csn7 model=cap_cmim w=22.33u l=22.33u m=1 spiceprefix=X}
 C {lab_pin.sym} 1960 -330 0 1 {name=l70 sig_type=std_logic lab=bsn}
 C {lab_pin.sym} 1960 -270 0 1 {name=l71 sig_type=std_logic lab=tsn}
 T {Cs 6 pF, kT/C and gain Cs/Cf = 1} 1400 -240 0 0 0.2 0.2 {}

@@ -8,7 +8,7 @@ array set size {
     M1A {nmos 40 0.5 4}     M1B {nmos 40 0.5 4}     M0  {nmos 160 2 20}
     MYA {nmos 8 0.13 1}     MYB {nmos 8 0.13 1}
     M3A {pmos 32 0.5 8}     M3B {pmos 32 0.5 8}
-    M4A {pmos 48 0.5 8}     M4B {pmos 48 0.5 8}
+    M4A {pmos 36 0.3 6}     M4B {pmos 36 0.3 6}
     M7A {nmos 48 1 4}       M7B {nmos 48 1 4}
     M8A {nmos 48 2 6}       M8B {nmos 48 2 6}
     M9A {nmos 8 2 2}        M9B {nmos 8 2 2}        M9C {nmos 8 2 2}

@@ -40,7 +40,7 @@ proc track_x {offsets column net} {
     return [expr {$x - [dict get $offsets [dict get $::other_side $net]]}]
 }
 
-set unit [device_cell cap_cmim w 22.34 l 22.34]
+set unit [device_cell cap_cmim w 22.33 l 22.33]
 
 # Buses under the array: TopMetal1 for the MIM top plates, Metal3 for the bottom
 # plates. Each side's two buses overlap each other, so the overlap adds the same
