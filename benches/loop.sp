@@ -97,8 +97,10 @@ ecmd cmd 0 vol='(v(outpd)+v(outnd))/2'
 lcmd vcmfbd cmd 1g
 
 * With the feedback leaf in every copy the sparse solver lost its pivot at the first time step
-* ('timestep too small' at node vdd, extracted OTA, tt and ff_hot); a larger pivrel keeps it.
-.option rshunt=1e12 pivrel=1e-2
+* ('timestep too small' at node vdd, extracted OTA, tt and ff_hot). A larger pivrel kept it until
+* the OTA's cascode bias changed, after which one mismatch sample at tt stopped at the first step
+* (node xbias.vn); KLU runs through it.
+.option rshunt=1e12 pivrel=1e-2 klu
 * The unity-gain OTA with its CMFB is a hard start for Newton at ss_cold, so every copy gets a first guess.
 .nodeset v(outpa)={vcm} v(outna)={vcm} v(xa.xota.o1a)=0.48 v(xa.xota.o1b)=0.48 v(xa.xota.za)=0.48 v(xa.xota.zb)=0.48
 + v(xa.xota.fa)={vdd-0.4} v(xa.xota.fb)={vdd-0.4} v(xa.xota.tail)=0.2 v(xa.xota.tcm)=0.2 v(xa.xota.na)=0.16 v(xa.xota.nb)=0.16

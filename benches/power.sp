@@ -11,7 +11,9 @@
 .control
 save v(vdd) v(valid) v(data9) v(data8) v(data7) v(data6) v(data5) v(data4) v(data3) v(data2) v(data1) v(data0)
 save i(vsupply) i(vrefp) i(vrefn) i(vcm) v(vdd_source) v(vrefp_source) v(vrefn_source) v(vcm_source)
-tran 1n 2.85u uic
+* At a 1 ns TMAX the tt deck stopped with 'timestep too small' at 2.77 us, in the second
+* conversion, with no cause recorded; 0.5 ns runs through it.
+tran 0.5n 2.85u uic
 .endc
 .include $ROOT/benches/read_codes.inc
 .control
