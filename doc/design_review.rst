@@ -225,3 +225,8 @@ Found during design
        on the late one, as in bottom-plate sampling. The same DAC run then moved the residue within
        0.05 mV of the ideal on the first step of either sign.
      - codes bench; the stand-alone logic deck prints the lead of the VG switch over the share switch
+   * - Slow transistors, 85 C, 1.08 V, bcs passives: 12.5 uA of bias drops the OTA's PMOS cascode out
+       of saturation, loop gain 57.7 dB.
+     - breaks loop_gain
+     - Wider cascode gate diode and cascode, 61.7 dB.
+     - loop bench in signoff/loop_hot.toml at that crossing

@@ -191,11 +191,11 @@ was 21.6 fF. Both take charge from the differential transfer.
 
 Larger Cs units centre the step. With 22.35 um units (0.45 % more capacitance) the locked corners read
 -0.03 %, +0.02 % and -0.01 %, but the crossings then gave -0.42 % at ss_hot, because the step's spread
-over the crossings is about 0.5 % (it was -0.15 % to +0.36 % before). The units are now 22.33 um
-(0.27 % more), which puts the locked corners at +0.15 %, +0.16 % and +0.20 % (tt, ss_cold, ff_hot) and
+over the crossings is about 0.5 % (it was -0.15 % to +0.36 % before). The units were then made 22.33 um
+(0.27 % more), which put the locked corners at +0.15 %, +0.16 % and +0.20 % (tt, ss_cold, ff_hot) and
 the crossings at +0.05 %, +0.11 %, -0.25 % and +0.27 % (`signoff sim signoff/areto.toml dac` and
-`make crossings` with every drawn cell extracted). The margin at ff_cold_wcs and ss_hot is small. The
-larger unit also lowers the full-scale input by the same 0.27 %.
+`make crossings` with every drawn cell extracted). The larger unit also lowers the full-scale input by
+the same 0.27 %.
 
 Drawn comparator's wiring offset
 --------------------------------
@@ -239,10 +239,12 @@ At the crossings of 85 C with 1.08 V the integrator's loop gain fell to 58.5 dB 
 (ff, bcs), and the OTA's own gain to 65.6 dB. The narrow diode MB7 needed about 0.99 V, so the PMOS
 cascode gate fell to 0.09 V, its sink MB6 went into triode and the cascode M4 lost its saturation
 margin. At ff the bias cell gives about 38 % more current and the output stage's gate level is low, so
-the NMOS cascode M7 also sat at the edge of saturation. MB7 is now 0.7 um wide, M7A and M7B are 48/1 um
-and the NMOS cascode diode MB5 is 2 um wide. The same crossings then gave 60.8 dB and 61.9 dB for the
-loop and 68.9 dB for the OTA, with the three corners still met. Seen in `make crossings` (loop and
-ota_block) and in the loop bench at tt, ss_cold and ff_hot.
+the NMOS cascode M7 also sat at the edge of saturation. MB7 was widened to 0.7 um, M7A and M7B became 48/1 um
+and the NMOS cascode diode MB5 2 um wide. The same crossings then gave 60.8 dB and 61.9 dB for the
+loop and 68.9 dB for the OTA, with the three corners still met. The same first run of the crossings
+found the common-mode phase margin at 57.4 degrees at ff_cold_wcs, and the nulling resistor was
+changed together with the cascode bias before the table was run again. Seen in `make crossings` (loop
+and ota_block) and in the loop bench at tt, ss_cold and ff_hot.
 
 First DAC step at ss_cold
 -------------------------
@@ -406,3 +408,47 @@ the ten samples gave 44.9 to 53.7 dB, well below the nominal 56.2 dB, because th
 after storage reaches 1.5 to 2.4 mV in the worst samples (the plan holds the VG within 0.2 mV), and the
 tenth sample's loop deck stopped with 'timestep too small'. Seen in `signoff sim signoff/areto.toml model
 --corner tt --samples 2` and in that CI run.
+
+OTA gain hot at 1.08 V with fast resistors
+------------------------------------------
+
+At slow transistors, 85 C and 1.08 V with rppd and cap_cmim at bcs, the loop bench read 57.72 dB in the
+Cs transfer against 60 (`signoff sim signoff/loop_hot.toml loop`, every cell extracted). The low
+resistor corner lets the bias cell deliver 12.5 uA there, against 9.7 uA with wcs passives and 10.1 uA
+at tt. The 0.7/1 um cascode gate diode MB7 then wanted about 0.98 V, so vcp fell to 0.10 V, its sink
+MB6 went into triode, and the fold node sat at 0.75 V, 0.24 V above the first stage's output. The PMOS
+cascode M4 kept 7 mV above its Vdsat, and its gm/gds of 12 halved the first stage's output resistance.
+The crossings table had paired slow and hot transistors only with wcs passives, where the bias current
+is lowest, and the OTA's own row runs at an ideal 10 uA, so neither showed it.
+
+MB7 is now 1.2 um wide, which lifts vcp to 0.19 V at that crossing, and M4A and M4B are 36/0.3 um
+instead of 24/0.5 um, whose lower Vdsat hands the fold node's higher level back to M3 as margin. A wider
+MB7 alone (1.0 um) gave 60.5 dB, and 1.4 to 2.0 um with a wider M4 left M3 under 40 mV above its Vdsat
+at ss_cold (schematic OTA in the loop bench and its operating point). The first choice, M4 at 48/0.5
+um, gave 63.1 dB extracted, but in the CI run of af64d41 it raised the integrator's hold noise at
+ff_hot from 216 to 224 uV, so the model's SNDR there fell from 55.12 to 55.03 dB and the cancellation
+gain from 9.66 to 9.58 dB. It also made the first DAC step 0.02 to 0.06 % larger and took ff_cold_wcs
+to +0.31 %. At 36/0.3 um the cascode has less than half the gate area of 48/0.5 um, and the
+integrator noise deck at ff_hot with the schematic OTA gave 213 uV of hold noise, 98 uV across the
+storage capacitors and 130 uV on the VG with C2 on it, each at or below the figure before the change.
+The loop bench now reads 61.7 dB at ss_hot_bcs and 63.0 dB at ff_hot_low, where it read 60.8 dB. In
+the transfer copy's operating point (schematic OTA) M3 keeps at least 52 mV and M4 at least 62 mV
+above its Vdsat at the three corners, ss_hot_bcs, ss_cold_bcs and ff_cold_wcs, and the CMFB's mirror
+output MCA, at the same fold node, 39 mV at ss_cold. Seen in
+`make crossings` with ss_hot_bcs added, in `signoff sim signoff/areto.toml model --corner ff_hot`
+(55.12 dB, 9.70 dB) and in the CI runs named in the README.
+
+Simulator stops after the cascode change
+----------------------------------------
+
+In the CI run of f8f28d8, the first after the OTA's cascode change, two decks stopped with
+'timestep too small'. The loop deck stopped at the first time step of its storage transient in
+mismatch sample 7 at tt (node xbias.vn), after its AC runs had given their figures, so the model bench
+had no figures for that sample. With the cascode gate's first guess removed the sample ran, but the
+crossing ss_cold_bcs then lost the transient's operating point. With KLU in place of the sparse
+solver the deck ran through the ten samples at tt, the three corners and the five crossings, with the
+same figures as the sparse solver wherever that one ran. The power deck at tt stopped at 2.77 us,
+in the second conversion, with no cause recorded. Copies of it with reltol 5e-4, with xtrtol 1 or
+with a 0.5 ns TMAX each ran through and gave 1.077 mW, and the power deck now takes the 0.5 ns TMAX,
+the cheapest of the three. As with the earlier stops, a setting that runs through one failing point
+is no proof for the others, and the CI run is the check.
