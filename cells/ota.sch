@@ -100,7 +100,7 @@ C {lab_pin.sym} 440 1090 0 1 {name=p63 lab=o1a}
 C {lab_pin.sym} 400 1060 0 0 {name=p64 lab=vcp}
 C {lab_pin.sym} 440 1030 0 1 {name=p65 lab=fa}
 C {lab_pin.sym} 440 1060 0 1 {name=p66 lab=vdd}
-T {PMOS cascode, 60 uA. Wide for a low Vdsat in the 0.57 V left above the first stage's output hot at 1.08 V, and L = 0.3 um for a small fold-node capacitance, through which the cascode's noise reaches the output} 480 1000 0 0 0.2 0.2 {}
+T {PMOS cascode, 60 uA. Wide for a low Vdsat in the 0.57 V left above the first stage's output hot at 1.08 V, and L = 0.3 um for less gate area: at 48/0.5 um the integrator's output noise at ff_hot rose by 3.5 %, at 36/0.3 um it is below that of the old 24/0.5 um} 480 1000 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 840 1060 0 0 {name=M7A l=1u w=48u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 860 1030 0 1 {name=p67 lab=o1a}
 C {lab_pin.sym} 820 1060 0 0 {name=p68 lab=vcn}

@@ -160,8 +160,8 @@ CPU-minutes by the script's own count of its children's CPU time.
 
 Every row meets its limit at the five crossings. The first DAC step has the least margin, at
 ff_cold_wcs (+0.28 %), and its spread over the crossings (-0.19 to +0.28 %) takes most of its 0.6 %
-window. The loop gain is lowest at ss_hot_bcs (61.7 dB), where the bias
-cell gives its largest current at the low supply. The non_overlap row also covers the wide phases.
+window. The loop gain is lowest at ss_hot_bcs (61.7 dB), where the bias cell gives its largest
+current at the low supply. The non_overlap row also covers the wide phases.
 
 The loop bench at ss_hot_bcs also runs in CI, in its own configuration (signoff/loop_hot.toml), with the
 specification's loop gain, phase margin and common-mode phase margin limits. The design failures keep
